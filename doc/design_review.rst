@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by hand calculation from the kit's model files. Each finding
+below gives the failing case that was shown, how bad it was, what changed and what covers it now. Two later cases
+(C1, C2) came from a second reading of the plan and the specification and are kept in the same table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ss_cold, 20 uA, wake from 0.8 V. The thin segment holds the rail near 1.185 V, so the amplifier sees only
+       7.5 mV at FB and moves the gate at about 0.2 V/us. The gate is still 0.7 V short when THIN_EN falls and the
+       rail sags under 1.164 V (t_wake 1.9 to 3 us).
+     - blocks wake_time
+     - A PREP cycle, and a gate preset clamp in annexrail_pass (a pfet_g5v0d10v5 replica at about 5 uA and a
+       follower that pulls G down to it) from PREP to the end of WAKE. The thin stop sits at 1.18 V, below the
+       amplifier's target.
+     - wake bench at every corner and both loads; it prints V(G) at THIN_EN's fall (vg_thin_off) and how long the
+       thin driver had been off before THIN_EN fell (handover_ns)
+   * - R2
+     - SLEEP just after a clock edge with WAKE_CYCLES 0 to 5. Synchronizer and state register take up to 300 ns and
+       a count under 3 drops the thin segment before the rail reaches 1.164 V.
+     - risks wake_time
+     - 300 ns in the budget. WAKE lasts max(WAKE_CYCLES, N_MIN) with N_MIN = 6, enforced in rtl/annexrail_seq.sv.
+     - wake bench (SLEEP falls 3 ns after a rising clock edge); a run at WAKE_CYCLES = 0 at tt is recorded in
+       doc/notes/wake_cycles_zero.md; the sequencer's own bench (sweep of 0 to 15) is open
+   * - R3
+     - ff_hot, retention at 1.0 V, thin current 1 mA into 289 pF. The stop comparator's bias would start with the
+       thin drive and the rail could pass 1.26 V before it decides.
+     - risks wake_overshoot
+     - IB_WAKE is switched with EA_EN in annexrail_bias, one cycle ahead of THIN_EN.
+     - wake bench at ff_hot (vout_peak)
+   * - R4
+     - ff_hot at 20 uA against ss_cold at 0 uA with a sub-microamp follower current. Load and temperature move the
+       follower's VGS by more than the 200 mV window.
+     - blocks retention
+     - A 2 uA bleed, a native follower with a matched native unit in its bias stack so that their temperature
+       coefficients cancel, and a stack diode near its zero-TC point. The 1 uA standby stretch row is missed on
+       purpose.
+     - retention bench at every corner, 0 and 20 uA; crossings at ss hot and ff cold run once outside CI
+   * - R5
+     - ff_hot, 0.1 mA, UGB 1.5 MHz. The output pole with the Miller term lies at 1.0 to 1.5 MHz, so two poles and the
+       divider pole leave 34 to 40 degrees.
+     - blocks phase_margin
+     - A res_high_po in series with Cc places a left-half-plane zero. The output MIM starts at 20 pF. A feed-forward
+       MIM across the divider's top leg was added later, see the loop note.
+     - loop bench at 0.1 and 2 mA at every corner
+   * - R6
+     - Retention at 0 uA read 40 us after the clamp takes over reads 15 to 23 mV low, because the rail is still
+       settling.
+     - risks retention (false pass)
+     - The retention bench holds static controls and runs for 150 us.
+     - retention bench prints vret_v with its change over the last 10 us (drift_10us_mv)
+   * - R7
+     - The divider fault "top leg one unit short" moves VOUT by 7.6 mV, inside the 24 mV rows, so no row would
+       catch it.
+     - blocks the faults check
+     - The planted fault removes a row of eight units from the top leg (VOUT 1.119 V).
+     - open: the fault entry comes with the real-number model
+   * - R8
+     - ACTIVE to STANDBY at 0 uA. Only the bleed discharges the rail, so it stays above 1.0 V for about 120 us with
+       0.5 uA.
+     - minor
+     - The 2 uA bleed brings this to about 30 us, which the datasheet will state.
+     - open: a make target for standby entry at 0 and 20 uA
+   * - C1
+     - With WAKE_CYCLES = 8, READY rises up to 1.2 us after SLEEP falls, and no bench starts the full load at READY
+       from the low standby current.
+     - risks the first active access
+     - Not built yet.
+     - open, listed in signoff/pending
+   * - C2
+     - A thin stop at the top of its window (1.19 V) with an amplifier target at the bottom of its own (1.18 V)
+       leaves the gate at the preset ceiling, so the rail sags after THIN_EN falls.
+     - risks wake_time
+     - Not built yet.
+     - open, listed in signoff/pending
+
+One finding was rejected. It claimed that the divider's share of the error budget was misstated by a factor of two.
+VOUT is VREF (1 + R1/R2), so a ratio error moves VOUT by 0.6 V times that error, and a 0.17 % ratio sigma gives
+3.06 mV at 3 sigma as planned. Its point about the contact heads' mismatch was taken, and the units are 1.41 um wide.

@@ -1,0 +1,52 @@
+* annexrail_wake: thin-oxide wake-up segment, its current limit and stop comparator
+.subckt annexrail_wake VIN VSS VOUT FBW VREF IB EN
+
+* current-limit replica, 10 uA from IB
+XMREP IB IB VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* thin segment, 80 replicas wide: about 0.4 mA at ss_cold and 0.8 mA at ff_hot while its gate sits on IB
+XMTHIN VOUT TG VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
+
+* gate switches: TG follows IB while ON is high, else VIN
+XMTGN TG ON IB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTGP TG ONB IB VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOFF TG ON VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* stop comparator tail, 20 uA
+XMTAIL TAIL IB VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, lvt for the 0.6 V common mode
+* 6 um2 a side keeps the offset sigma near 2 mV at the pin
+XMINW MIRROR FBW TAIL VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMINR CO VREF TAIL VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* mirror load; CO falls while the rail is below the stop
+XMLOADD MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLOADO CO MIRROR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second stage, a copy of the mirror load against half the tail current
+* It trips exactly where the pair balances, so the stop does not move with the logic threshold.
+XMS2N CO2 CO VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2P CO2 IB VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ONB = NAND(EN, CO2); CO2 is high while the rail is below the stop
+* CO2 floats while IB is off, so it only drives one input of the NAND, which EN holds.
+XMNAP1 ONB EN VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNAP2 ONB CO2 VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNAN1 ONB CO2 NAND VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNAN2 NAND EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ON
+XMI2P ON ONB VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI2N ON ONB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wiring
+CTG TG 0 20f
+CTAIL TAIL 0 5f
+CMIRROR MIRROR 0 3f
+CCO CO 0 3f
+CCO2 CO2 0 3f
+CONB ONB 0 3f
+CON ON 0 5f
+CNAND NAND 0 1f
+.ends annexrail_wake

@@ -1,0 +1,84 @@
+"""Known-answer runs of the measurement includes under benches/include."""
+import cmath
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+
+
+def run(deck, tmp_path, params=None):
+    """Runs a case deck in ngspice on one thread and returns the figures it printed."""
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    text = (CASES / deck).read_text()
+    for name, value in (params or {}).items():
+        text, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
+        assert count == 1, name
+    case = CASES / f"run_{tmp_path.name}_{deck}"
+    case.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(case)], cwd=CASES, capture_output=True, text=True, timeout=120,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    finally:
+        case.unlink()
+    output = done.stdout + done.stderr
+    figures = {name.lower(): float(value) for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\b", output)}
+    return figures, output
+
+
+def test_wake_takes_last_crossing_and_supply_draw(tmp_path):
+    figures, _ = run("wake_measures.sp", tmp_path)
+    assert figures["t_wake_us"] == pytest.approx(0.52, abs=0.002)
+    assert figures["vout_peak"] == pytest.approx(1.25, abs=1e-4)
+    assert figures["iin_peak_ma"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_wake_peak_in_either_order(tmp_path):
+    figures, _ = run("wake_measures.sp", tmp_path, {"vpeak_first": 1.23, "vpeak_second": 1.25})
+    assert figures["vout_peak"] == pytest.approx(1.25, abs=1e-4)
+
+
+def test_wake_without_crossing_fails(tmp_path):
+    levels = {"vfirst": 1.10, "vdip": 1.09, "vsettled": 1.15, "vpeak_first": 1.16, "vpeak_second": 1.155}
+    figures, output = run("wake_measures.sp", tmp_path, levels)
+    assert "t_wake_us" not in figures
+    assert "failed" in output
+
+
+def test_step_windows(tmp_path):
+    figures, _ = run("step_measures.sp", tmp_path)
+    assert figures["undershoot_mv"] == pytest.approx(80.0, abs=0.1)
+    assert figures["overshoot_mv"] == pytest.approx(50.0, abs=0.1)
+
+
+def expected_margin(gm1=1e-3, r1=100e3, c1=1.59e-9, gm2=10e-3, r2=1e3, c2=159e-12, rdiv=10e3):
+    """Phase margin of gm1*Z1*gm2*Z2, with the divider's resistance in Z2, by bisection on |T| = 1."""
+    def loop(frequency):
+        s = 2j * math.pi * frequency
+        z1 = 1 / (1 / r1 + s * c1)
+        z2 = 1 / (1 / r2 + 1 / rdiv + s * c2)
+        return gm1 * z1 * gm2 * z2
+
+    low, high = 1e3, 1e8
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    return 180 + math.degrees(cmath.phase(loop(low))), low
+
+
+@pytest.mark.parametrize("c2", ["159p", "318p"])
+def test_loop_margin_known(tmp_path, c2):
+    figures, _ = run("loop_known.sp", tmp_path, {"c2": c2})
+    margin, crossing = expected_margin(c2=float(c2[:-1]) * 1e-12)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["ugf_hz"] == pytest.approx(crossing, rel=0.02)
+
+
+def test_loop_without_crossing_fails(tmp_path):
+    figures, output = run("loop_known.sp", tmp_path, {"gm1": "1u"})
+    assert "pm_deg" not in figures

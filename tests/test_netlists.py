@@ -1,0 +1,56 @@
+"""Netlist rules that ngspice does not enforce: junction areas, repeated instances, the divider's taps."""
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+NETLISTS = sorted((ROOT / "netlist").glob("annexrail*.spice"))
+OWN_CELLS = {path.stem for path in NETLISTS}
+
+
+def instances(path):
+    """Joined instance lines of a SPICE file, without comments."""
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = re.sub(r"\s+\$.*", "", raw).rstrip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [line for line in lines if line[0].lower() == "x"]
+
+
+def test_every_mosfet_has_junction_areas():
+    for path in NETLISTS:
+        for line in instances(path):
+            if re.search(r"sky130_fd_pr__[np]fet", line):
+                for key in ("ad", "as", "pd", "ps"):
+                    assert re.search(rf"\b{key}=\S+", line, re.I), f"{path.name}: {line.split()[0]} has no {key}"
+
+
+def test_no_multiplier_on_own_cells():
+    for path in NETLISTS:
+        for line in instances(path):
+            words = line.split()
+            cell = next((word for word in words[1:] if word in OWN_CELLS), None)
+            if cell:
+                assert not re.search(r"\b(m|mult)=", line, re.I), f"{path.name}: {words[0]} multiplies {cell}"
+
+
+def test_divider_is_generated():
+    generated = subprocess.run([sys.executable, str(ROOT / "netlist/gen_div.py")], capture_output=True, text=True, check=True).stdout
+    assert generated == (ROOT / "netlist/annexrail_div.spice").read_text()
+
+
+def test_divider_taps():
+    string = [line.split() for line in instances(ROOT / "netlist/annexrail_div.spice") if re.match(r"XR\d+ ", line)]
+    assert len(string) == 118
+    above = {words[2]: words[1] for words in string}
+    node, count, taps = "T0", 0, {}
+    while node in above:
+        node, count = above[node], count + 1
+        taps[node] = count
+    assert (taps["FB"], taps["FBW"], taps["VOUT"]) == (59, 60, 118)
