@@ -6,7 +6,7 @@
 .param iload=1e-4
 
 * the blocks of annexrail, joined as in its top level, with the loop opened between VOUT and the divider
-XBIAS VIN 0 IBIAS VIN IB_EA IB_WAKE IB_PRESET IB_CLAMP annexrail_bias
+XBIAS VIN 0 IBIAS VIN 0 IB_EA IB_WAKE IB_PRESET IB_CLAMP annexrail_bias
 XEA VIN 0 VREF FB G IB_EA VIN annexrail_ea
 XCC G VOUT annexrail_cc
 XDIV DIVTOP FB FBW 0 VIN annexrail_div

@@ -1,7 +1,7 @@
 * annexrail: top level of the regulator and header
 .subckt annexrail VIN VSS VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN
 
-XBIAS VIN VSS IBIAS EA_EN IB_EA IB_WAKE IB_PRESET IB_CLAMP annexrail_bias
+XBIAS VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP annexrail_bias
 XEA VIN VSS VREF FB G IB_EA EA_EN annexrail_ea
 XCC G VOUT annexrail_cc
 XDIV VOUT FB FBW VSS EA_EN annexrail_div

@@ -1,15 +1,18 @@
 * annexrail_bias: reference diode and mirrors to the other blocks
-.subckt annexrail_bias VIN VSS IBIAS EA_EN IB_EA IB_WAKE IB_PRESET IB_CLAMP
+.subckt annexrail_bias VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP
 
 * reference diode for the 10 uA IBIAS
 * long channel for matching, about 0.3 V of overdrive
 XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* amplifier and wake-comparator mirrors, 1:1, on with EA_EN
+* amplifier mirror, 1:1, on with EA_EN
 XMEA IEA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMEASW IB_EA EA_EN IEA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wake-comparator mirror, 1:1
+* PRESET is high in PREP and WAKE only, so the comparator is biased a cycle before THIN_EN and idle in ACTIVE.
 XMWAKE IWAKE IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMWAKESW IB_WAKE EA_EN IWAKE VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAKESW IB_WAKE PRESET IWAKE VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * standby mirrors, always on
 * 1/20 for the clamp stack (0.5 uA) and 1/50 for the preset replica (0.2 uA), by W/L

@@ -1,0 +1,116 @@
+# Annexrail
+
+Annexrail is a capless 1.2 V linear regulator IP for SKY130 that doubles as the power-gating header of an image
+sensor's SRAM line buffers. It runs from the chip's 1.62 to 1.98 V supply and holds its output within 2 % without
+trim. A wide thick-oxide pfet_g5v0d10v5 is the pass device and carries the active current for the chip's life. At
+wake-up a small thin-oxide pfet_01v8 segment charges the rail quickly and hands over to the thick device, so the thin
+oxide only sees stress for a tiny part of the time (the dual-oxide header of "Impacts of gate-oxide breakdown on
+power-gated SRAM", section 5). In standby an NMOS source follower holds the rail at a retention level near 0.9 V, and
+a SystemVerilog sequencer runs the modes.
+
+```
+ VREF ─►┌───────────────┐  G   ┌──────────────────────────┐
+   FB ─►│ annexrail_ea  ├─────►│ annexrail_pass            │
+        └───────────────┘      │ thick PMOS, gate pull-up, ├──┐
+            ▲                  │ gate preset clamp         │  │
+            │      annexrail_cc (Cc + Rz, G to VOUT)        │  │
+            │      annexrail_wake (thin PMOS, stop at FBW) ─┤
+            │      annexrail_clamp (retention follower) ────┼──► VOUT ─► SRAM load, 0.1 to 2 mA ∥ 200 pF
+            │      annexrail_cout (20 pF MIM) ──────────────┘
+        annexrail_div (FB, FBW, feed-forward MIM) ◄── VOUT
+ annexrail_bias: IBIAS ─► IB_EA (EA_EN, keep-alive), IB_WAKE (PRESET), IB_PRESET, IB_CLAMP
+ annexrail_seq: CLK, RST_N, SLEEP, WAKE_CYCLES ─► EA_EN, PASS_EN, PRESET, THIN_EN, READY
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/annexrail.toml`, the run that `make test` and CI make, on the
+schematic netlists (no block is extracted yet). The worst value over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
+-20 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low) is given with where it occurred.
+
+| Row | Limit | Worst (schematic) | Where | Status |
+|---|---|---|---|---|
+| function_tt, \|VOUT - 1.2 V\| after power-up, wake and 1 mA | at most 24 mV | 0.69 mV | tt | met |
+| function_all, the same at every corner | at most 24 mV | 1.34 mV | ff_hot | met |
+| vout_1ma, output at 1 mA, 3 sigma of 30 mismatch samples | 1.176 to 1.224 V | 1.1855 to 1.2141 V | ss_cold | met |
+| vout_1ma_12mv (stretch) | 1.188 to 1.212 V | 1.1855 V | ss_cold | missed |
+| ea_offset, amplifier offset sigma | at most 2.5 mV | 2.02 mV | tt | met |
+| phase_margin at 0.1 and 2 mA | at least 45 deg | 49.9 deg | ss_cold, 2 mA | met |
+| undershoot, 0.1 to 2 mA in 1 us | at most 150 mV | 43.4 mV | ff_hot | met |
+| psrr_10k at 1 mA | at least 40 dB | 46.1 dB | ss_cold | met |
+| wake_time from retention, 0 and 20 uA | at most 1 us | 0.745 us | ss_cold, 20 uA | met |
+| wake_overshoot | at most 1.26 V | 1.218 V | ff_hot, 0 uA | met |
+| wake_inrush | at most 15 mA | 1.87 mA | ss_cold, 20 uA | met |
+| iq, active | at most 110 uA | 65.3 uA | tt | met |
+| standby_current (stretch) | at most 1 uA | 4.96 uA | tt | missed |
+| retention, 0 and 20 uA | 0.8 to 1.0 V | 0.862 to 0.972 V | ss_cold, ff_hot | met |
+| cout_mim | at most 100 pF | 20.1 pF | tt | met |
+
+The rows of the real-number model, the sequencer's own bench and its flow are not built yet and stand in
+signoff/pending, with the layouts, the datasheet and the planted faults. The last line of the run is therefore
+SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
+
+## Getting started
+
+The project needs the sign-off command `signoff`, ngspice 45 (with its vlnggen script), Verilator 5, the SKY130A kit
+under `$PDK_ROOT`, make, g++ and python3. On a fresh machine two commands do all the set-up:
+
+```
+make sim     # the whole circuit at typical: power-up, standby, wake through the sequencer, 1 mA
+make test    # the sequencer's build and lint, the whole sign-off run, and the project's own tests
+```
+
+`.ci/run` installs the Debian and Python packages that these use and then calls `make test`. A single bench at one
+corner runs with `signoff sim signoff/annexrail.toml BENCH --corner tt` once `make rtl` has built the sequencer.
+
+## Operation
+
+| state | EA_EN | PASS_EN | PRESET | THIN_EN | READY | rail |
+|---|---|---|---|---|---|---|
+| STANDBY | 0 | 0 | 0 | 0 | 0 | held by the clamp, 0.8 to 1.0 V |
+| PREP | 1 | 1 | 1 | 0 | 0 | amplifier and thin comparator biased, gate pulled to the preset |
+| WAKE | 1 | 1 | 1 | 1 | 0 | thin segment charges to 1.18 V, amplifier takes over |
+| ACTIVE | 1 | 1 | 0 | 0 | 1 | regulated at 1.200 V |
+
+SLEEP passes a two-flop synchronizer, PREP lasts one cycle of the 10 MHz clock and WAKE lasts
+max(WAKE_CYCLES, 6) cycles. Returning to STANDBY drops PASS_EN, PRESET and THIN_EN together and EA_EN one cycle
+later, so the gate is held at VIN before the amplifier stops. All-zero controls are the safe state.
+
+From PREP to the end of WAKE a clamp in annexrail_pass keeps the pass gate no higher than a pfet_g5v0d10v5 replica's
+level, where the pass device carries about 5 uA. The thin segment (80 units of the current-limit replica, 0.4 to
+0.8 mA) charges the rail until FBW passes VREF, which happens at 1.18 V. The amplifier, already biased in PREP, then
+pulls the gate below the preset and the rail rises past the stop, so the thin driver stops by itself before THIN_EN
+falls. The wake bench prints how long before (handover_ns): 397 ns at tt and 0 uA, 138 ns at tt and 20 uA, 37 ns at
+ss_cold and 20 uA.
+
+## Blocks
+
+| cell | ports | contents |
+|---|---|---|
+| annexrail_bias | VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP | IBIAS diode, gated and always-on NMOS mirrors |
+| annexrail_ea | VIN VSS VREF FB OUT IB EN | folded cascode, lvt PMOS pair, NMOS cascoded sinks, lvt cascode mirror |
+| annexrail_cc | G VOUT | 4 pF MIM in series with 16 kohm of res_high_po |
+| annexrail_div | VOUT FB FBW VSS EN | 118 res_high_po units, FB at unit 59, FBW at unit 60, 0.8 pF feed-forward MIM, foot switch |
+| annexrail_pass | VIN VSS G VOUT PASS_EN PRESET IB | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp |
+| annexrail_wake | VIN VSS VOUT FBW VREF IB EN | thin pfet_01v8 segment, current-limit replica, two-stage stop comparator, gate switches |
+| annexrail_clamp | VIN VSS VOUT IB | native NMOS follower, bias stack, 2 uA bleed |
+| annexrail_cout | VOUT VSS | four 5 pF MIM units |
+| annexrail (top) | VIN VSS VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN | the blocks above |
+| annexrail_seq (rtl/) | clk rst_n sleep wake_cycles[3:0] ea_en pass_en preset thin_en ready | the sequencer, run in ngspice d_cosim |
+
+The cells are hand-written SPICE under netlist/, except annexrail_div.spice, which netlist/gen_div.py types out.
+The benches are plain ngspice decks under benches/. Their conventions: VIN through 1 ohm and 2 nH, VREF through
+1 kohm, a 10 uA IBIAS with 10 Mohm and 1 pF, the SRAM load as a current sink in parallel with 200 pF, and a 10 MHz
+clock with 2 ns edges. The whole-circuit benches (func, wake) run the sequencer in d_cosim, and its outputs reach the
+regulator through dac bridges and sky130_fd_sc_hd__buf_2 buffers supplied from VIN.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| netlist/ | cells and the top level |
+| benches/ | sign-off benches, with shared supplies and measurements in benches/include/ |
+| rtl/ | sequencer, d_cosim wrapper and its make rules |
+| signoff/ | configuration, the locked limits copy and the list of open items |
+| tests/ | the project's own tests, with their inputs in tests/cases/ |
+| doc/ | design review table and design notes |

@@ -1,0 +1,15 @@
+# Thin stop set by the logic threshold
+
+The first stop comparator drove its gate logic straight from the mirror-loaded stage. That output has to swing from
+its balanced level (about 0.65 V) to the gate's threshold (about 0.9 V), so the stop sat about 4 mV high at FBW and
+the thin segment held the rail near 1.188 V instead of 1.18 V. The amplifier then saw only 6 mV of error at FB and
+moved the gate slowly, so at tt and 20 uA the thin segment was still switching when THIN_EN fell (handover_ns of
+5 ns in the wake bench).
+
+A second stage now follows the pair. It is a copy of the mirror load run against half the tail current, so it trips
+where the pair balances. At tt the thin driver stops by itself 460 ns (0 uA) and 27 to 140 ns (20 uA) before THIN_EN
+falls.
+
+Lowering the stop instead, as a second reading of the plan suggested, was also run. FBW at unit 61 (1.161 V) and at
+unit 62 (1.142 V) gave hand-overs of 200 to 530 ns, but the amplifier then has to lift the rail to 1.164 V on its
+own and t_wake at ss_cold and 20 uA grew to 0.997 us and 1.093 us. FBW stays at unit 60.
