@@ -35,7 +35,8 @@ below gives the failing case that was shown, how bad it was, what changed and wh
      - ff_hot, retention at 1.0 V, thin current 1 mA into 289 pF. The stop comparator's bias would start with the
        thin drive and the rail could pass 1.26 V before it decides.
      - risks wake_overshoot
-     - IB_WAKE is switched with EA_EN in annexrail_bias, one cycle ahead of THIN_EN.
+     - IB_WAKE is switched on in PREP, one cycle ahead of THIN_EN. It follows PRESET rather than EA_EN, so the
+       comparator is idle in ACTIVE (see the note on the wake comparator's active current).
      - wake bench at ff_hot (vout_peak)
    * - R4
      - ff_hot at 20 uA against ss_cold at 0 uA with a sub-microamp follower current. Load and temperature move the

@@ -98,7 +98,7 @@ ss_cold and 20 uA.
 | annexrail (top) | VIN VSS VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN | the blocks above |
 | annexrail_seq (rtl/) | clk rst_n sleep wake_cycles[3:0] ea_en pass_en preset thin_en ready | the sequencer, run in ngspice d_cosim |
 
-The cells are hand-written SPICE under netlist/, except annexrail_div.spice, which netlist/gen_div.py types out.
+The cells are SPICE subcircuits under netlist/, one block a file. annexrail_div.spice is typed out by netlist/gen_div.py.
 The benches are plain ngspice decks under benches/. Their conventions: VIN through 1 ohm and 2 nH, VREF through
 1 kohm, a 10 uA IBIAS with 10 Mohm and 1 pF, the SRAM load as a current sink in parallel with 200 pF, and a 10 MHz
 clock with 2 ns edges. The whole-circuit benches (func, wake) run the sequencer in d_cosim, and its outputs reach the

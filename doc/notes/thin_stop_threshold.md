@@ -7,8 +7,8 @@ moved the gate slowly, so at tt and 20 uA the thin segment was still switching w
 5 ns in the wake bench).
 
 A second stage now follows the pair. It is a copy of the mirror load run against half the tail current, so it trips
-where the pair balances. At tt the thin driver stops by itself 460 ns (0 uA) and 27 to 140 ns (20 uA) before THIN_EN
-falls.
+where the pair balances. In the sign-off run the thin driver stops by itself 397 ns (0 uA) and 138 ns (20 uA) before THIN_EN falls at tt,
+and 37 ns before at ss_cold with 20 uA.
 
 Lowering the stop instead, as a second reading of the plan suggested, was also run. FBW at unit 61 (1.161 V) and at
 unit 62 (1.142 V) gave hand-overs of 200 to 530 ns, but the amplifier then has to lift the rail to 1.164 V on its
