@@ -14,10 +14,10 @@ VCLK CLK 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
 VRST RST_N 0 pwl(0 0 6u 0 6.002u {vdd})
 VSLEEP SLEEP 0 pwl(0 {vdd} 12.03u {vdd} 12.032u 0)
 
-* WAKE_CYCLES = 8
-VWC3 WC3 0 {vdd}
-VWC2 WC2 0 0
-VWC1 WC1 0 0
+* WAKE_CYCLES = 6
+VWC3 WC3 0 0
+VWC2 WC2 0 {vdd}
+VWC1 WC1 0 {vdd}
 VWC0 WC0 0 0
 
 XCTRL CLK RST_N SLEEP WC3 WC2 WC1 WC0 VIN 0 EA_EN PASS_EN PRESET THIN_EN READY annexrail_ctrl

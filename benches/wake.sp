@@ -8,19 +8,9 @@
 .param tsleep=2.003u
 .param tstop=6u
 
-* 10 MHz clock with 2 ns edges; reset, then SLEEP falls just after a rising edge
-VCLK CLK 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
-VRST RST_N 0 pwl(0 0 0.5u 0 0.502u {vdd})
-VSLEEP SLEEP 0 pwl(0 {vdd} {tsleep-1n} {vdd} {tsleep+1n} 0)
-
-* WAKE_CYCLES, 8 unless a run sets the bits
-.param wc3=1 wc2=0 wc1=0 wc0=0
-VWC3 WC3 0 {wc3*vdd}
-VWC2 WC2 0 {wc2*vdd}
-VWC1 WC1 0 {wc1*vdd}
-VWC0 WC0 0 {wc0*vdd}
-
-XCTRL CLK RST_N SLEEP WC3 WC2 WC1 WC0 VIN 0 EA_EN PASS_EN PRESET THIN_EN READY annexrail_ctrl
+* WAKE_CYCLES = 6, the floor N_MIN, so READY rises within 1 us of the SLEEP edge; a run may set the bits
+.param wc3=0 wc2=1 wc1=1 wc0=0
+.include include/wake_drive.spice
 XDUT VIN 0 VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN annexrail
 
 * SRAM load in standby

@@ -20,8 +20,8 @@ below gives the failing case that was shown, how bad it was, what changed and wh
        rail sags under 1.164 V (t_wake 1.9 to 3 us).
      - blocks wake_time
      - A PREP cycle, and a gate preset clamp in annexrail_pass (a pfet_g5v0d10v5 replica at about 5 uA and a
-       follower that pulls G down to it) from PREP to the end of WAKE. The thin stop sits at 1.18 V, below the
-       amplifier's target.
+       follower that pulls G down to it) from PREP on; it stays on in ACTIVE (see C2). The thin stop sits at
+       1.173 V, below the amplifier's target, and the amplifier runs at three times its bias in PREP and WAKE.
      - wake bench at every corner and both loads; it prints V(G) at THIN_EN's fall (vg_thin_off) and how long the
        thin driver had been off before THIN_EN fell (handover_ns)
    * - R2
@@ -30,7 +30,7 @@ below gives the failing case that was shown, how bad it was, what changed and wh
      - risks wake_time
      - 300 ns in the budget. WAKE lasts max(WAKE_CYCLES, N_MIN) with N_MIN = 6, enforced in rtl/annexrail_seq.sv.
      - wake bench (SLEEP falls 3 ns after a rising clock edge); a run at WAKE_CYCLES = 0 at tt is recorded in
-       doc/notes/wake_cycles_zero.md; the sequencer's own bench (sweep of 0 to 15) is open
+       the note "Wake-up with WAKE_CYCLES = 0"; the sequencer's own bench (sweep of 0 to 15) is open
    * - R3
      - ff_hot, retention at 1.0 V, thin current 1 mA into 289 pF. The stop comparator's bias would start with the
        thin drive and the rail could pass 1.26 V before it decides.
@@ -72,17 +72,26 @@ below gives the failing case that was shown, how bad it was, what changed and wh
      - The 2 uA bleed brings this to about 30 us, which the datasheet will state.
      - open: a make target for standby entry at 0 and 20 uA
    * - C1
-     - With WAKE_CYCLES = 8, READY rises up to 1.2 us after SLEEP falls, and no bench starts the full load at READY
-       from the low standby current.
+     - With WAKE_CYCLES = 8, READY rises up to 1.2 us after SLEEP falls, after the 1 us of the wake row, and no bench
+       starts the full load at READY from the standby current. Held: the wake_ready bench read READY at 1.199 us.
      - risks the first active access
-     - Not built yet.
-     - open, listed in signoff/pending
+     - READY is the permission for the active load. The benches' default WAKE_CYCLES is 6, the floor N_MIN, so
+       READY rises within 1 us; the hand-over still ends inside WAKE at every corner. The 2 mA/us ramp from READY
+       dips the rail by 12 to 52 mV, well short of the 180 mV estimated, because the clamp and the boosted
+       amplifier leave the gate near the load's level.
+     - rows ready_time and ready_undershoot of the project's configuration (wake_ready bench, every corner,
+       0 and 20 uA); note "READY after the promised microsecond"
    * - C2
-     - A thin stop at the top of its window (1.19 V) with an amplifier target at the bottom of its own (1.18 V)
-       leaves the gate at the preset ceiling, so the rail sags after THIN_EN falls.
-     - risks wake_time
-     - Not built yet.
-     - open, listed in signoff/pending
+     - A thin stop at the top of its window with an amplifier target at the bottom of its own leaves the gate at
+       the preset ceiling, so the rail sags after THIN_EN falls. Held: t_wake 1.79 us at ss_cold, 20 uA. The
+       comparator's offset sigma was also 6.25 mV, not the 2 mV of the plan.
+     - blocks wake_time on some chips
+     - A larger, faster stop comparator (sigma 1.47 mV), the stop lowered to 1.173 V (FBW at 45 of 88 units), the
+       preset clamp kept on in ACTIVE, and a boost of the amplifier's bias in PREP and WAKE, released over 0.5 us.
+     - rows thin_offset, wake_offset_time and wake_offset_overshoot (wake_offsets bench: offsets of 7.5 and 4.5 mV,
+       3 sigma of the two offset rows' bars, every pairing of signs, every corner, 0 and 20 uA); notes "Thin stop
+       comparator offset four times the plan's", "Thin stop above the amplifier's target", "Gate parked at VIN
+       after a wake-up overshoot" and "Slow hand-over from a low stop, and the kick of the amplifier boost"
 
 One finding was rejected. It claimed that the divider's share of the error budget was misstated by a factor of two.
 VOUT is VREF (1 + R1/R2), so a ratio error moves VOUT by 0.6 V times that error, and a 0.17 % ratio sigma gives

@@ -9,6 +9,17 @@ XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 p
 XMEA IEA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMEASW IB_EA EA_EN IEA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* amplifier boost, 2:1, on in PREP and WAKE
+* Triples the amplifier's bias, so it moves the gate from the preset to the load's level inside WAKE.
+XMEAB IEAB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMEABSW IB_EA BOOST IEAB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* boost gate: on at once through the follower, off over about 0.5 us through RBOOST (0.5 Mohm) and CBOOST (1 pF)
+* A sudden drop of the amplifier's bias kicks the gate down and the rail up by some 25 mV at the end of WAKE.
+XMBOOSTF VIN PRESET BOOST VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRBOOST BOOST PRESET VSS sky130_fd_pr__res_xhigh_po w=0.35 l=88
+XCBOOST BOOST VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * wake-comparator mirror, 1:1
 * PRESET is high in PREP and WAKE only, so the comparator is biased a cycle before THIN_EN and idle in ACTIVE.
 XMWAKE IWAKE IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -26,5 +37,7 @@ XMEAKEEP IB_EA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=0.5 nf=1 ad=0.145 as
 * wiring
 CIBIAS IBIAS 0 20f
 CIEA IEA 0 3f
+CIEAB IEAB 0 3f
+CBOOST BOOST 0 5f
 CIWAKE IWAKE 0 3f
 .ends annexrail_bias

@@ -21,8 +21,8 @@ XMNBPC BPC BN VSS VSS sky130_fd_pr__nfet_01v8 W=3.5 L=3.5 nf=1 ad=1.015 as=1.015
 XMPBPC BPC BPC VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, mirror tops near 0.35 V drain headroom
 
 * folding sinks
-* The sinks carry twice the pair current, so after the pair they are the largest offset term. We keep
-* them long and give up some low-side swing for it.
+* The sinks carry twice the pair current, so after the pair they are the largest offset term. They are kept
+* long, giving up some low-side swing for it.
 XMN1 FOLD1 BN VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=3.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 20 uA, vdsat near 0.14 V
 XMN2 FOLD2 BN VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=3.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ as MN1
 

@@ -1,5 +1,5 @@
 * annexrail_pass: thick-oxide pass device, gate pull-up and gate preset clamp
-.subckt annexrail_pass VIN VSS G VOUT PASS_EN PRESET IB
+.subckt annexrail_pass VIN VSS G VOUT PASS_EN IB
 
 * pass device
 * 12 x 100 um carries 2 mA at ss_cold 1.62 V with G near 0.45 V and 0.4 V across it
@@ -17,10 +17,12 @@ XMREP RP RP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=50 nf=1 ad=14.5 as=14.5
 XMSHIFT IB IB RP RP sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The replica chain runs in standby too, because IB could only settle at 0.2 uA once PREP had begun.
-* follower clamp: G is pulled down whenever it rises above RP
-* 5x the shift device, so it holds about 1 uA at the ceiling and slews G from VIN inside the PREP cycle
+* follower clamp: G is pulled down whenever it rises above RP, in every mode but standby
+* 5x the shift device, so it holds about 1 uA at the ceiling and slews G from VIN inside the PREP cycle.
+* It stays on in ACTIVE: divider and bleed draw more than the ceiling's 5 uA, so regulation never needs G
+* above it, and after a wake-up overshoot the amplifier starts back from the ceiling instead of from VIN.
 XMCLAMP CD IB G G sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCLAMPEN CD PRESET VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCLAMPEN CD PASS_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wiring
 CG G 0 30f

@@ -12,22 +12,25 @@ XMTGN TG ON IB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 XMTGP TG ONB IB VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOFF TG ON VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* stop comparator tail, 20 uA
-XMTAIL TAIL IB VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stop comparator tail, 80 uA (8 x the replica)
+* IB comes only in PREP and WAKE, so the speed costs neither standby nor active current.
+XMTAIL TAIL IB VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair, lvt for the 0.6 V common mode
-* 6 um2 a side keeps the offset sigma near 2 mV at the pin
-XMINW MIRROR FBW TAIL VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMINR CO VREF TAIL VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 96 um2 a side for an offset sigma of 1.4 mV at the pin (6 um2 a side gave 6.3 mV); see the thin_offset row
+XMINW MIRROR FBW TAIL VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMINR CO VREF TAIL VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * mirror load; CO falls while the rail is below the stop
-XMLOADD MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLOADO CO MIRROR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 24 um2 each, long channel, so the loads add little to the pair's offset
+XMLOADD MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLOADO CO MIRROR VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* second stage, a copy of the mirror load against half the tail current
-* It trips exactly where the pair balances, so the stop does not move with the logic threshold.
-XMS2N CO2 CO VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2P CO2 IB VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second stage, the mirror load's W/L against half the tail current
+* It trips where the pair balances, so the stop does not move with the logic threshold;
+* a sixth of the load's area keeps CO light and the stop fast.
+XMS2N CO2 CO VSS VSS sky130_fd_pr__nfet_01v8 L=1.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P CO2 IB VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ONB = NAND(EN, CO2); CO2 is high while the rail is below the stop
 * CO2 floats while IB is off, so it only drives one input of the NAND, which EN holds.

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Types out annexrail_div.spice: 118 equal res_high_po units in one string, taps for FB and FBW."""
+"""Types out annexrail_div.spice: 88 equal res_high_po units in one string, taps for FB and FBW."""
 import sys
 
-UNITS = 118
-FB_UNIT = 59
-FBW_UNIT = 60
+UNITS = 88
+FB_UNIT = 44
+FBW_UNIT = 45
 WIDTH = 1.41
 LENGTH = 7
 DUMMIES = 2

@@ -1,6 +1,6 @@
 // Wake-up sequencer for the Annexrail regulator. All controls are low in
 // standby, which parks the pass gate at VIN and leaves the rail on the clamp.
-// When the synchronized sleep pin falls we spend one cycle in PREP and then
+// When the synchronized sleep pin falls the sequencer spends one cycle in PREP and then
 // max(wake_cycles, N_MIN) cycles in WAKE before handing over to ACTIVE.
 // Sleep returns to standby from any state, with ea_en released one cycle after
 // the pass gate.

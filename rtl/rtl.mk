@@ -14,8 +14,8 @@ RTL_COSIM_SOURCES := rtl/$(RTL_COSIM_TOP).v $(RTL_SEQ_SOURCES)
 rtl: $(RTL_COSIM_LIB)
 
 # vlnggen writes its object folder and the library into the working directory
-# and exits with status 0 even when Verilator or g++ fails. We therefore run it
-# inside the build folder, clear the old output first and test for the library.
+# and exits with status 0 even when Verilator or g++ fails, so it runs
+# inside the build folder, after the old output is cleared, and the library is tested for.
 # The -n flag keeps any user .spiceinit out of the build.
 $(RTL_COSIM_LIB): $(RTL_COSIM_SOURCES) rtl/rtl.mk
 	rm -rf $(RTL_BUILD_DIR)/$(RTL_COSIM_TOP)_obj_dir $@

@@ -82,3 +82,44 @@ def test_loop_margin_known(tmp_path, c2):
 def test_loop_without_crossing_fails(tmp_path):
     figures, output = run("loop_known.sp", tmp_path, {"gm1": "1u"})
     assert "pm_deg" not in figures
+
+
+def test_ready_delay_and_undershoot(tmp_path):
+    figures, _ = run("ready_measures.sp", tmp_path)
+    assert figures["ready_us"] == pytest.approx(1.2, abs=0.002)
+    assert figures["vready"] == pytest.approx(1.19, abs=1e-4)
+    assert figures["ready_undershoot_mv"] == pytest.approx(80.0, abs=0.1)
+
+
+def test_ready_undershoot_in_either_order(tmp_path):
+    figures, _ = run("ready_measures.sp", tmp_path, {"vdip_first": 1.13, "vdip_second": 1.11})
+    assert figures["ready_undershoot_mv"] == pytest.approx(80.0, abs=0.1)
+
+
+def test_ready_ignores_the_rail_before_ready(tmp_path):
+    figures, _ = run("ready_measures.sp", tmp_path, {"vdip_first": 1.17, "vdip_second": 1.18})
+    assert figures["ready_undershoot_mv"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_ready_that_never_rises_fails(tmp_path):
+    figures, output = run("ready_measures.sp", tmp_path, {"tready_at": "9u"})
+    assert "ready_us" not in figures
+    assert "ready_undershoot_mv" not in figures
+    assert "failed" in output
+
+
+@pytest.mark.parametrize("vstop, offset", [(0.603, 3.0), (0.5985, -1.5)])
+def test_thin_offset_sign_and_size(tmp_path, vstop, offset):
+    figures, _ = run("thin_offset_measures.sp", tmp_path, {"vstop": vstop})
+    assert figures["thin_vos_mv"] == pytest.approx(offset, abs=0.05)
+
+
+def test_thin_offset_reads_reference_at_pin(tmp_path):
+    figures, _ = run("thin_offset_measures.sp", tmp_path, {"vstop": 0.603, "vrefpin": 0.598})
+    assert figures["thin_vos_mv"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_thin_offset_without_trip_fails(tmp_path):
+    figures, output = run("thin_offset_measures.sp", tmp_path, {"vstop": 0.65})
+    assert "thin_vos_mv" not in figures
+    assert "failed" in output

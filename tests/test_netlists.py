@@ -47,10 +47,10 @@ def test_divider_is_generated():
 
 def test_divider_taps():
     string = [line.split() for line in instances(ROOT / "netlist/annexrail_div.spice") if re.match(r"XR\d+ ", line)]
-    assert len(string) == 118
+    assert len(string) == 88
     above = {words[2]: words[1] for words in string}
     node, count, taps = "T0", 0, {}
     while node in above:
         node, count = above[node], count + 1
         taps[node] = count
-    assert (taps["FB"], taps["FBW"], taps["VOUT"]) == (59, 60, 118)
+    assert (taps["FB"], taps["FBW"], taps["VOUT"]) == (44, 45, 88)

@@ -18,7 +18,7 @@ a SystemVerilog sequencer runs the modes.
             │      annexrail_clamp (retention follower) ────┼──► VOUT ─► SRAM load, 0.1 to 2 mA ∥ 200 pF
             │      annexrail_cout (20 pF MIM) ──────────────┘
         annexrail_div (FB, FBW, feed-forward MIM) ◄── VOUT
- annexrail_bias: IBIAS ─► IB_EA (EA_EN, keep-alive), IB_WAKE (PRESET), IB_PRESET, IB_CLAMP
+ annexrail_bias: IBIAS ─► IB_EA (EA_EN, keep-alive, boost with PRESET), IB_WAKE (PRESET), IB_PRESET, IB_CLAMP
  annexrail_seq: CLK, RST_N, SLEEP, WAKE_CYCLES ─► EA_EN, PASS_EN, PRESET, THIN_EN, READY
 ```
 
@@ -30,21 +30,31 @@ schematic netlists (no block is extracted yet). The worst value over the corners
 
 | Row | Limit | Worst (schematic) | Where | Status |
 |---|---|---|---|---|
-| function_tt, \|VOUT - 1.2 V\| after power-up, wake and 1 mA | at most 24 mV | 0.69 mV | tt | met |
-| function_all, the same at every corner | at most 24 mV | 1.34 mV | ff_hot | met |
-| vout_1ma, output at 1 mA, 3 sigma of 30 mismatch samples | 1.176 to 1.224 V | 1.1855 to 1.2141 V | ss_cold | met |
-| vout_1ma_12mv (stretch) | 1.188 to 1.212 V | 1.1855 V | ss_cold | missed |
-| ea_offset, amplifier offset sigma | at most 2.5 mV | 2.02 mV | tt | met |
-| phase_margin at 0.1 and 2 mA | at least 45 deg | 49.9 deg | ss_cold, 2 mA | met |
-| undershoot, 0.1 to 2 mA in 1 us | at most 150 mV | 43.4 mV | ff_hot | met |
-| psrr_10k at 1 mA | at least 40 dB | 46.1 dB | ss_cold | met |
-| wake_time from retention, 0 and 20 uA | at most 1 us | 0.745 us | ss_cold, 20 uA | met |
-| wake_overshoot | at most 1.26 V | 1.218 V | ff_hot, 0 uA | met |
-| wake_inrush | at most 15 mA | 1.87 mA | ss_cold, 20 uA | met |
-| iq, active | at most 110 uA | 65.3 uA | tt | met |
+| function_tt, \|VOUT - 1.2 V\| after power-up, wake and 1 mA | at most 24 mV | 0.81 mV | tt | met |
+| function_all, the same at every corner | at most 24 mV | 1.47 mV | ff_hot | met |
+| vout_1ma, output at 1 mA, 3 sigma of 30 mismatch samples | 1.176 to 1.224 V | 1.1861 to 1.2122 V | ss_cold | met |
+| vout_1ma_12mv (stretch) | 1.188 to 1.212 V | 1.1861 V | ss_cold | missed |
+| ea_offset, amplifier offset sigma | at most 2.5 mV | 1.82 mV | tt | met |
+| phase_margin at 0.1 and 2 mA | at least 45 deg | 54.6 deg | ff_hot, 0.1 mA | met |
+| undershoot, 0.1 to 2 mA in 1 us | at most 150 mV | 45.1 mV | ff_hot | met |
+| psrr_10k at 1 mA | at least 40 dB | 47.2 dB | ff_hot | met |
+| wake_time from retention, 0 and 20 uA | at most 1 us | 0.758 us | ss_cold, 20 uA | met |
+| wake_overshoot | at most 1.26 V | 1.229 V | ff_hot, 20 uA | met |
+| wake_inrush | at most 15 mA | 2.63 mA | ff_hot, 20 uA | met |
+| iq, active | at most 110 uA | 67.2 uA | tt | met |
 | standby_current (stretch) | at most 1 uA | 4.96 uA | tt | missed |
 | retention, 0 and 20 uA | 0.8 to 1.0 V | 0.862 to 0.972 V | ss_cold, ff_hot | met |
 | cout_mim | at most 100 pF | 20.1 pF | tt | met |
+
+The project's configuration adds rows of its own, from the second review of the plan:
+
+| Row | Limit | Worst (schematic) | Where | Status |
+|---|---|---|---|---|
+| ready_time, READY after the SLEEP edge, WAKE_CYCLES = 6 | at most 1 us | 0.9998 us | ss_cold, 20 uA | met |
+| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 52.3 mV | ff_hot, 0 uA | met |
+| thin_offset, stop comparator offset sigma | at most 1.5 mV | 1.47 mV | tt | met |
+| wake_offset_time, offsets of 7.5 mV (amplifier) and 4.5 mV (stop) in each pairing of signs | at most 1 us | 0.941 us | ss_cold, 20 uA | met |
+| wake_offset_overshoot, the same runs | at most 1.26 V | 1.243 V | ff_hot, 0 uA | met |
 
 The rows of the real-number model, the sequencer's own bench and its flow are not built yet and stand in
 signoff/pending, with the layouts, the datasheet and the planted faults. The last line of the run is therefore
@@ -69,29 +79,32 @@ corner runs with `signoff sim signoff/annexrail.toml BENCH --corner tt` once `ma
 |---|---|---|---|---|---|---|
 | STANDBY | 0 | 0 | 0 | 0 | 0 | held by the clamp, 0.8 to 1.0 V |
 | PREP | 1 | 1 | 1 | 0 | 0 | amplifier and thin comparator biased, gate pulled to the preset |
-| WAKE | 1 | 1 | 1 | 1 | 0 | thin segment charges to 1.18 V, amplifier takes over |
-| ACTIVE | 1 | 1 | 0 | 0 | 1 | regulated at 1.200 V |
+| WAKE | 1 | 1 | 1 | 1 | 0 | thin segment charges to 1.173 V, amplifier takes over |
+| ACTIVE | 1 | 1 | 0 | 0 | 1 | regulated at 1.200 V; the active load may start |
 
 SLEEP passes a two-flop synchronizer, PREP lasts one cycle of the 10 MHz clock and WAKE lasts
-max(WAKE_CYCLES, 6) cycles. Returning to STANDBY drops PASS_EN, PRESET and THIN_EN together and EA_EN one cycle
+max(WAKE_CYCLES, 6) cycles. READY is the permission for the active load. With WAKE_CYCLES at 6 or below it rises
+within 1 us of the SLEEP edge (0.9998 us at worst in the wake_ready bench, where SLEEP falls 3 ns after a clock edge);
+each cycle above 6 adds 100 ns. Returning to STANDBY drops PASS_EN, PRESET and THIN_EN together and EA_EN one cycle
 later, so the gate is held at VIN before the amplifier stops. All-zero controls are the safe state.
 
-From PREP to the end of WAKE a clamp in annexrail_pass keeps the pass gate no higher than a pfet_g5v0d10v5 replica's
-level, where the pass device carries about 5 uA. The thin segment (80 units of the current-limit replica, 0.4 to
-0.8 mA) charges the rail until FBW passes VREF, which happens at 1.18 V. The amplifier, already biased in PREP, then
-pulls the gate below the preset and the rail rises past the stop, so the thin driver stops by itself before THIN_EN
-falls. The wake bench prints how long before (handover_ns): 397 ns at tt and 0 uA, 138 ns at tt and 20 uA, 37 ns at
-ss_cold and 20 uA.
+From PREP on, a clamp in annexrail_pass keeps the pass gate no higher than a pfet_g5v0d10v5 replica's level, where
+the pass device carries about 5 uA, less than the divider and bleed draw; in ACTIVE it only matters after an
+overshoot. In PREP and WAKE the amplifier runs at three times its bias. The thin segment (80 units of the
+current-limit replica, 0.4 to 0.8 mA) charges the rail until FBW passes VREF, which happens at 1.173 V, below the
+amplifier's lowest target. The amplifier then pulls the gate below the preset and the rail rises past the stop, so
+the thin driver stops by itself before THIN_EN falls. The wake bench prints how long before (handover_ns): 347 ns
+at tt and 0 uA, 288 ns at tt and 20 uA, 17 ns at ss_cold and 20 uA (sign-off run, schematic).
 
 ## Blocks
 
 | cell | ports | contents |
 |---|---|---|
-| annexrail_bias | VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP | IBIAS diode, gated and always-on NMOS mirrors |
+| annexrail_bias | VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP | IBIAS diode, gated and always-on NMOS mirrors, amplifier boost with a slow release |
 | annexrail_ea | VIN VSS VREF FB OUT IB EN | folded cascode, lvt PMOS pair, NMOS cascoded sinks, lvt cascode mirror |
 | annexrail_cc | G VOUT | 4 pF MIM in series with 16 kohm of res_high_po |
-| annexrail_div | VOUT FB FBW VSS EN | 118 res_high_po units, FB at unit 59, FBW at unit 60, 0.8 pF feed-forward MIM, foot switch |
-| annexrail_pass | VIN VSS G VOUT PASS_EN PRESET IB | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp |
+| annexrail_div | VOUT FB FBW VSS EN | 88 res_high_po units, FB at unit 44, FBW at unit 45, 0.8 pF feed-forward MIM, foot switch |
+| annexrail_pass | VIN VSS G VOUT PASS_EN IB | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp |
 | annexrail_wake | VIN VSS VOUT FBW VREF IB EN | thin pfet_01v8 segment, current-limit replica, two-stage stop comparator, gate switches |
 | annexrail_clamp | VIN VSS VOUT IB | native NMOS follower, bias stack, 2 uA bleed |
 | annexrail_cout | VOUT VSS | four 5 pF MIM units |
@@ -101,7 +114,7 @@ ss_cold and 20 uA.
 The cells are SPICE subcircuits under netlist/, one block a file. annexrail_div.spice is typed out by netlist/gen_div.py.
 The benches are plain ngspice decks under benches/. Their conventions: VIN through 1 ohm and 2 nH, VREF through
 1 kohm, a 10 uA IBIAS with 10 Mohm and 1 pF, the SRAM load as a current sink in parallel with 200 pF, and a 10 MHz
-clock with 2 ns edges. The whole-circuit benches (func, wake) run the sequencer in d_cosim, and its outputs reach the
+clock with 2 ns edges. The whole-circuit benches (func, wake, wake_ready, wake_offsets) run the sequencer in d_cosim, and its outputs reach the
 regulator through dac bridges and sky130_fd_sc_hd__buf_2 buffers supplied from VIN.
 
 ## Repository

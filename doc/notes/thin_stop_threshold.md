@@ -12,4 +12,5 @@ and 37 ns before at ss_cold with 20 uA.
 
 Lowering the stop instead, as a second reading of the plan suggested, was also run. FBW at unit 61 (1.161 V) and at
 unit 62 (1.142 V) gave hand-overs of 200 to 530 ns, but the amplifier then has to lift the rail to 1.164 V on its
-own and t_wake at ss_cold and 20 uA grew to 0.997 us and 1.093 us. FBW stays at unit 60.
+own and t_wake at ss_cold and 20 uA grew to 0.997 us and 1.093 us, so FBW stayed at unit 60 then. The stop has
+since moved to 1.173 V with a faster amplifier behind it; see the note on the thin stop window.
