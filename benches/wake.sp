@@ -19,12 +19,6 @@ CLOAD VOUT 0 200p
 
 .save v(vout) v(xdut.g) v(thin_en) v(xdut.xwake.on) i(vsup)
 .tran 1n {tstop}
-.meas tran vstart find v(vout) at=2u
 .include include/wake_measures.spice
-.meas tran tthinoff when v(thin_en)='vdd/2' fall=1
-.meas tran vg_thin_off find v(xdut.g) when v(thin_en)='vdd/2' fall=1
-
-* hand-over inside WAKE: how long the thin driver had been off by itself when THIN_EN fell
-.meas tran tthinlast when v(xdut.xwake.on)='vdd/2' fall=last
-.meas tran handover_ns param='(tthinoff-tthinlast)*1e9'
+.include include/handover_measures.spice
 .end

@@ -17,7 +17,7 @@ XMOFF TG ON VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4
 XMTAIL TAIL IB VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair, lvt for the 0.6 V common mode
-* 96 um2 a side for an offset sigma of 1.4 mV at the pin (6 um2 a side gave 6.3 mV); see the thin_offset row
+* 96 um2 a side for an offset sigma of 1.47 mV at the pin (6 um2 a side gave 6.25 mV); see the thin_offset row
 XMINW MIRROR FBW TAIL VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMINR CO VREF TAIL VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 

@@ -9,8 +9,8 @@ NETLISTS = sorted((ROOT / "netlist").glob("annexrail*.spice"))
 OWN_CELLS = {path.stem for path in NETLISTS}
 
 
-def instances(path):
-    """Joined instance lines of a SPICE file, without comments."""
+def statements(path):
+    """Joined lines of a SPICE file, without comments."""
     lines = []
     for raw in path.read_text().splitlines():
         line = re.sub(r"\s+\$.*", "", raw).rstrip()
@@ -20,7 +20,12 @@ def instances(path):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    return [line for line in lines if line[0].lower() == "x"]
+    return lines
+
+
+def instances(path):
+    """Joined instance lines of a SPICE file, without comments."""
+    return [line for line in statements(path) if line[0].lower() == "x"]
 
 
 def test_every_mosfet_has_junction_areas():
@@ -54,3 +59,15 @@ def test_divider_taps():
         node, count = above[node], count + 1
         taps[node] = count
     assert (taps["FB"], taps["FBW"], taps["VOUT"]) == (44, 45, 88)
+
+
+def test_offset_top_follows_the_top():
+    """The offset bench's copy of the top differs only by its two sources and the two VREF nets they feed."""
+    top = statements(ROOT / "netlist/annexrail.spice")
+    copy = statements(ROOT / "benches/include/annexrail_offsets.spice")
+    sources = [line for line in copy if line.startswith(("VOS_EA ", "VOS_THIN "))]
+    assert sources == ["VOS_EA VREF_EA VREF {vos_ea}", "VOS_THIN VREF_THIN VREF {vos_thin}"]
+    body = [line for line in copy if line not in sources]
+    renamed = [line.replace(" VREF_EA ", " VREF ").replace(" VREF_THIN ", " VREF ") for line in body[1:-1]]
+    assert renamed == top[1:-1]
+    assert body[0].split()[2:11] == top[0].split()[2:]
