@@ -5,7 +5,6 @@
 .include include/sequencer.spice
 .param vdd=1.8
 .param iload=0
-.param tsleep=2.003u
 .param tstop=6u
 
 * WAKE_CYCLES = 6, the floor N_MIN, so READY rises within 1 us of the SLEEP edge; a run may set the bits

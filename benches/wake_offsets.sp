@@ -5,7 +5,6 @@
 .include include/sequencer.spice
 .param vdd=1.8
 .param iload=0
-.param tsleep=2.003u
 .param tstop=6u
 * input offsets, set by a run: 3 sigma of the ea_offset row's bar (2.5 mV) and of the thin_offset
 * row's bar (1.5 mV), with both signs of each

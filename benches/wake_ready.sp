@@ -6,7 +6,6 @@
 .param vdd=1.8
 .param iload=0
 .param ifull=2m
-.param tsleep=2.003u
 .param tstop=8u
 
 * WAKE_CYCLES = 6, the floor N_MIN, so READY rises within 1 us of the SLEEP edge; a run may set the bits

@@ -1,12 +1,16 @@
-// Wake-up sequencer for the Annexrail regulator. All controls are low in
-// standby, which parks the pass gate at VIN and leaves the rail on the clamp.
-// When the synchronized sleep pin falls the sequencer spends one cycle in PREP and then
-// max(wake_cycles, N_MIN) cycles in WAKE before handing over to ACTIVE.
-// Sleep returns to standby from any state, with ea_en released one cycle after
-// the pass gate.
+// Wake-up and standby sequencer for the Annexrail regulator. All controls are
+// low in standby, which parks the pass gate at VIN and leaves the rail on the
+// clamp. When sleep falls the sequencer spends one cycle in PREP and
+// max(wake_cycles, N_MIN) cycles in WAKE before ACTIVE raises ready. When sleep
+// rises in ACTIVE, ready falls first and the pass device stays on for N_DRAIN
+// cycles while the load stops, and a wake-up in that drain returns to ACTIVE.
 
 module annexrail_seq #(
-    parameter int N_MIN = 6
+    parameter int N_MIN   = 6,
+    // Ten cycles cover the load's 1 us release at 10 MHz. Don't lengthen the
+    // drain: the gate pull-up at its end cuts the release's overshoot short,
+    // and with the loop alone the rail peaks some 12 mV higher.
+    parameter int N_DRAIN = 10
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -19,17 +23,20 @@ module annexrail_seq #(
     output logic       ready
 );
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     STANDBY,
     PREP,
     WAKE,
-    ACTIVE
+    ACTIVE,
+    DRAIN
   } state_t;
 
-  localparam int COUNT_MAX = (N_MIN > 15) ? N_MIN : 15;
+  localparam int LONGEST = (N_MIN > N_DRAIN) ? N_MIN : N_DRAIN;
+  localparam int COUNT_MAX = (LONGEST > 15) ? LONGEST : 15;
   localparam int COUNT_WIDTH = $clog2(COUNT_MAX + 1);
 
-  localparam logic [COUNT_WIDTH-1:0] WAKE_FLOOR = COUNT_WIDTH'(N_MIN);
+  localparam logic [COUNT_WIDTH-1:0] WAKE_FLOOR   = COUNT_WIDTH'(N_MIN);
+  localparam logic [COUNT_WIDTH-1:0] DRAIN_LENGTH = COUNT_WIDTH'(N_DRAIN);
 
   state_t state;
   state_t state_next;
@@ -40,19 +47,16 @@ module annexrail_seq #(
   logic [COUNT_WIDTH-1:0] wake_length;
 
   logic sleep_meta;
-  logic sleep_sync;
 
-  // Sleep synchronizer
-  // Both flops reset to sleep asserted. Otherwise the cycles right after reset
-  // would see a stale zero and start a wake-up before the pin has been sampled.
+  // Sleep synchronizer, first stage
+  // The state, count and control flops form the second stage. They read
+  // sleep_meta only through the next-state logic, which leaves nearly a whole
+  // cycle for it to resolve, and the controls move one cycle sooner than
+  // behind a separate second flop. The flop resets to sleep asserted, so the
+  // first cycle after reset can't start a wake-up from a stale zero.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      sleep_meta <= 1'b1;
-      sleep_sync <= 1'b1;
-    end else begin
-      sleep_meta <= sleep;
-      sleep_sync <= sleep_meta;
-    end
+    if (!rst_n) sleep_meta <= 1'b1;
+    else sleep_meta <= sleep;
   end
 
   // Wake length with its floor
@@ -64,27 +68,39 @@ module annexrail_seq #(
     state_next = state;
     count_next = count;
 
-    if (sleep_sync) begin
-      state_next = STANDBY;
-    end else begin
-      case (state)
-        STANDBY: state_next = PREP;
+    case (state)
+      STANDBY: if (!sleep_meta) state_next = PREP;
 
-        PREP: begin
+      PREP: begin
+        if (sleep_meta) begin
+          state_next = STANDBY;
+        end else begin
           state_next = WAKE;
           count_next = wake_length - 1'b1;
         end
+      end
 
-        WAKE: begin
-          if (count == '0) state_next = ACTIVE;
-          else count_next = count - 1'b1;
+      WAKE: begin
+        if (sleep_meta) state_next = STANDBY;
+        else if (count == '0) state_next = ACTIVE;
+        else count_next = count - 1'b1;
+      end
+
+      ACTIVE: begin
+        if (sleep_meta) begin
+          state_next = DRAIN;
+          count_next = DRAIN_LENGTH - 1'b1;
         end
+      end
 
-        ACTIVE: state_next = ACTIVE;
+      DRAIN: begin
+        if (!sleep_meta) state_next = ACTIVE;
+        else if (count == '0) state_next = STANDBY;
+        else count_next = count - 1'b1;
+      end
 
-        default: state_next = STANDBY;
-      endcase
-    end
+      default: state_next = STANDBY;
+    endcase
   end
 
   // State and registered controls

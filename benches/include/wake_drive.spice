@@ -1,9 +1,16 @@
-* sequencer drive of the wake-up decks: 10 MHz clock with 2 ns edges, reset until 0.5 us,
-* SLEEP falling at {tsleep} (3 ns after a rising edge, the slowest phase for the synchronizer),
+* sequencer drive of the whole-circuit decks: clock with 2 ns edges, reset until 0.5 us,
 * WAKE_CYCLES from the bits {wc3} to {wc0}, and the sequencer with its buffers
-VCLK CLK 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
+.param clock_period=100n
+
+* SLEEP falls 3 ns after the 21st rising clock edge, the slowest phase for the synchronizer,
+* at any clock period. It rises again at {tentry}, which a deck may set after this include.
+* The default of 1 s lies beyond any run.
+.param tsleep={20*clock_period+3n}
+.param tentry=1
+
+VCLK CLK 0 pulse(0 {vdd} 0 2n 2n {clock_period/2-2n} {clock_period})
 VRST RST_N 0 pwl(0 0 0.5u 0 0.502u {vdd})
-VSLEEP SLEEP 0 pwl(0 {vdd} {tsleep-1n} {vdd} {tsleep+1n} 0)
+VSLEEP SLEEP 0 pwl(0 {vdd} {tsleep-1n} {vdd} {tsleep+1n} 0 {tentry-1n} 0 {tentry+1n} {vdd})
 VWC3 WC3 0 {wc3*vdd}
 VWC2 WC2 0 {wc2*vdd}
 VWC1 WC1 0 {wc1*vdd}
