@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by hand calculation from the kit's model files. Each finding
 below gives the failing case that was shown, how bad it was, what changed and what covers it now. Two later cases
-(C1, C2) came from a second reading of the plan and the specification and are kept in the same table.
+(C1, C2) came from a second reading of the plan and the specification, and D3 and D8 from a review of the first
+landing's schematics. They are kept in the same table.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +71,7 @@ below gives the failing case that was shown, how bad it was, what changed and wh
        0.5 uA.
      - minor
      - The 2 uA bleed brings this to about 30 us, which the datasheet will state.
-     - open: a make target for standby entry at 0 and 20 uA
+     - standby_entry bench, which prints the time into the window (t_window_us) at every corner, 0 and 20 uA
    * - C1
      - With WAKE_CYCLES = 8, READY rises up to 1.2 us after SLEEP falls, after the 1 us of the wake row, and no bench
        starts the full load at READY from the standby current. Held: the wake_ready bench read READY at 1.199 us.
@@ -92,6 +93,22 @@ below gives the failing case that was shown, how bad it was, what changed and wh
        3 sigma of the two offset rows' bars, every pairing of signs, every corner, 0 and 20 uA); notes "Thin stop
        comparator offset four times the plan's", "Thin stop above the amplifier's target", "Gate parked at VIN
        after a wake-up overshoot" and "Slow hand-over from a low stop, and the kick of the amplifier boost"
+   * - D3
+     - READY rose 0.9994 us after SLEEP with a 100 ns clock and 1.0194 us with a 102 ns clock (ss_cold, 20 uA).
+       The benches' fixed SLEEP time was the slowest phase only at 100 ns and read a false 0.957 us at 102 ns.
+     - no clock tolerance
+     - The state register is the synchronizer's second stage, so PREP starts a cycle sooner and WAKE keeps
+       N_MIN = 6. The wake decks take a clock_period parameter and put SLEEP 3 ns after an edge at any period.
+     - rows ready_time and ready_undershoot at 100 and 102 ns (wake_ready bench, every corner, 0 and 20 uA); note
+       "READY with a slow clock"
+   * - D8
+     - ACTIVE at 2 mA, SLEEP rises and the load stops over 1 us. READY and PASS_EN fell on the same edge with the
+       load still on, and the rail fell to 0.317 V at tt, under 0.8 V for 0.95 us.
+     - data loss
+     - A DRAIN state of 10 cycles. READY falls first, PASS_EN at the end of the drain, and SLEEP falling during the
+       drain returns to ACTIVE. The README's Operation section gives the protocol.
+     - rows entry_low and entry_high (standby_entry bench, every corner, 0 and 20 uA); entry_high is open at
+       ff_hot, 0 uA (1.2606 V); note "Standby entry with the load still on"
 
 One finding was rejected. It claimed that the divider's share of the error budget was misstated by a factor of two.
 VOUT is VREF (1 + R1/R2), so a ratio error moves VOUT by 0.6 V times that error, and a 0.17 % ratio sigma gives

@@ -38,7 +38,7 @@ schematic netlists (no block is extracted yet). The worst value over the corners
 | phase_margin at 0.1 and 2 mA | at least 45 deg | 54.6 deg | ff_hot, 0.1 mA | met |
 | undershoot, 0.1 to 2 mA in 1 us | at most 150 mV | 45.1 mV | ff_hot | met |
 | psrr_10k at 1 mA | at least 40 dB | 47.2 dB | ff_hot | met |
-| wake_time from retention, 0 and 20 uA | at most 1 us | 0.758 us | ss_cold, 20 uA | met |
+| wake_time from retention, 0 and 20 uA | at most 1 us | 0.658 us | ss_cold, 20 uA | met |
 | wake_overshoot | at most 1.26 V | 1.229 V | ff_hot, 20 uA | met |
 | wake_inrush | at most 15 mA | 2.63 mA | ff_hot, 20 uA | met |
 | iq, active | at most 110 uA | 67.2 uA | tt | met |
@@ -46,15 +46,22 @@ schematic netlists (no block is extracted yet). The worst value over the corners
 | retention, 0 and 20 uA | 0.8 to 1.0 V | 0.862 to 0.972 V | ss_cold, ff_hot | met |
 | cout_mim | at most 100 pF | 20.1 pF | tt | met |
 
-The project's configuration adds rows of its own, from the second review of the plan:
+The project's configuration adds rows of its own, from the later reviews of the plan and of the first landing:
 
 | Row | Limit | Worst (schematic) | Where | Status |
 |---|---|---|---|---|
-| ready_time, READY after the SLEEP edge, WAKE_CYCLES = 6 | at most 1 us | 0.9998 us | ss_cold, 20 uA | met |
-| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 52.3 mV | ff_hot, 0 uA | met |
+| ready_time, READY after the SLEEP edge, WAKE_CYCLES = 6, clock of 100 and 102 ns | at most 1 us | 0.918 us | ss_cold, 0 uA, 102 ns | met |
+| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 53.0 mV | ff_hot, 0 uA, 102 ns | met |
 | thin_offset, stop comparator offset sigma | at most 1.5 mV | 1.47 mV | tt | met |
-| wake_offset_time, offsets of 7.5 mV (amplifier) and 4.5 mV (stop) in each pairing of signs | at most 1 us | 0.941 us | ss_cold, 20 uA | met |
+| wake_offset_time, offsets of 7.5 mV (amplifier) and 4.5 mV (stop) in each pairing of signs | at most 1 us | 0.841 us | ss_cold, 20 uA | met |
 | wake_offset_overshoot, the same runs | at most 1.26 V | 1.243 V | ff_hot, 0 uA | met |
+| entry_low, lowest VOUT after SLEEP rises in ACTIVE at 2 mA, load stopped in the drain, 0 and 20 uA | at least 0.8 V | 0.861 V | ss_cold, 20 uA | met |
+| entry_high, highest VOUT in the same runs | at most 1.26 V | 1.2606 V | ff_hot, 0 uA | missed |
+
+The figures of wake_time, ready_time, ready_undershoot, wake_offset_time, entry_low and entry_high come from
+`signoff sim signoff/annexrail.toml BENCH --corner C` at the three corners, which runs the same decks, after the
+sequencer gained its earlier PREP and its drain. entry_high is open in signoff/pending (see the note "Standby entry
+with the load still on").
 
 The rows of the real-number model, the sequencer's own bench and its flow are not built yet and stand in
 signoff/pending, with the layouts, the datasheet and the planted faults. The last line of the run is therefore
@@ -75,18 +82,27 @@ corner runs with `signoff sim signoff/annexrail.toml BENCH --corner tt` once `ma
 
 ## Operation
 
+The sequencer (rtl/annexrail_seq.sv) runs on the 10 MHz clock and moves through five states. All-zero controls are
+the safe state, so a sequencer in reset leaves the pass gate at VIN and the rail on the clamp.
+
 | state | EA_EN | PASS_EN | PRESET | THIN_EN | READY | rail |
 |---|---|---|---|---|---|---|
 | STANDBY | 0 | 0 | 0 | 0 | 0 | held by the clamp, 0.8 to 1.0 V |
 | PREP | 1 | 1 | 1 | 0 | 0 | amplifier and thin comparator biased, gate pulled to the preset |
 | WAKE | 1 | 1 | 1 | 1 | 0 | thin segment charges to 1.173 V, amplifier takes over |
-| ACTIVE | 1 | 1 | 0 | 0 | 1 | regulated at 1.200 V; the active load may start |
+| ACTIVE | 1 | 1 | 0 | 0 | 1 | regulated at 1.200 V, the active load may run |
+| DRAIN | 1 | 1 | 0 | 0 | 0 | still regulated, the load must stop |
 
-SLEEP passes a two-flop synchronizer, PREP lasts one cycle of the 10 MHz clock and WAKE lasts
-max(WAKE_CYCLES, 6) cycles. READY is the permission for the active load. With WAKE_CYCLES at 6 or below it rises
-within 1 us of the SLEEP edge (0.9998 us at worst in the wake_ready bench, where SLEEP falls 3 ns after a clock edge);
-each cycle above 6 adds 100 ns. Returning to STANDBY drops PASS_EN, PRESET and THIN_EN together and EA_EN one cycle
-later, so the gate is held at VIN before the amplifier stops. All-zero controls are the safe state.
+### Wake-up
+
+SLEEP passes a flop whose output only the next-state logic reads, so the state register is the synchronizer's second
+stage and PREP begins on the second rising clock edge after SLEEP falls. PREP lasts one cycle and WAKE lasts
+max(WAKE_CYCLES, 6) cycles, then READY rises. READY is the permission for the active load. With WAKE_CYCLES at 6 or
+below it rises at most 0.900 us after the SLEEP edge, and 0.918 us with a clock 2 % slow (102 ns), in the wake_ready
+bench with SLEEP 3 ns after a clock edge (schematic, see the table above). Each cycle above 6 adds a clock period.
+
+SLEEP during PREP or WAKE returns to STANDBY with no drain, because READY has not risen yet. PASS_EN, PRESET and
+THIN_EN fall together and EA_EN one cycle later, so the gate is held at VIN before the amplifier stops.
 
 From PREP on, a clamp in annexrail_pass keeps the pass gate no higher than a pfet_g5v0d10v5 replica's level, where
 the pass device carries about 5 uA, less than the divider and bleed draw; in ACTIVE it only matters after an
@@ -95,6 +111,23 @@ current-limit replica, 0.4 to 0.8 mA) charges the rail until FBW passes VREF, wh
 amplifier's lowest target. The amplifier then pulls the gate below the preset and the rail rises past the stop, so
 the thin driver stops by itself before THIN_EN falls. The wake bench prints how long before (handover_ns): 347 ns
 at tt and 0 uA, 288 ns at tt and 20 uA, 17 ns at ss_cold and 20 uA (sign-off run, schematic).
+
+### Entering standby
+
+The clamp can only carry the standby load (at most 20 uA), so the load has to stop before the pass device is turned
+off. The exit protocol is:
+
+1. SLEEP rises. On the second rising clock edge the sequencer enters DRAIN and READY falls.
+2. The SRAM stops its access and brings its draw down to the standby level before the drain ends. The drain lasts
+   10 clock cycles from READY's fall (1 us at 10 MHz), and the regulator holds the rail meanwhile.
+3. PASS_EN falls, the gate is pulled to VIN and the clamp takes the rail down into its window. EA_EN falls one cycle
+   later.
+
+If SLEEP falls again during the drain, the sequencer goes straight back to ACTIVE and READY rises on the next edge,
+with no wake-up. As an example, the standby_entry bench starts from 2 mA in ACTIVE and ramps the load down to 20 uA
+over the drain. At tt the rail rises to 1.247 V as the load stops, and the clamp brings it into the window
+3.8 us after SLEEP rose. With no load at all the rail falls through the 2 uA bleed alone and takes 29 to 35 us to
+get below 1.0 V (t_window_us, schematic runs of that bench at the three corners).
 
 ## Blocks
 
@@ -114,7 +147,7 @@ at tt and 0 uA, 288 ns at tt and 20 uA, 17 ns at ss_cold and 20 uA (sign-off run
 The cells are SPICE subcircuits under netlist/, one block a file. annexrail_div.spice is typed out by netlist/gen_div.py.
 The benches are plain ngspice decks under benches/. Their conventions: VIN through 1 ohm and 2 nH, VREF through
 1 kohm, a 10 uA IBIAS with 10 Mohm and 1 pF, the SRAM load as a current sink in parallel with 200 pF, and a 10 MHz
-clock with 2 ns edges. The whole-circuit benches (func, wake, wake_ready, wake_offsets) run the sequencer in d_cosim, and its outputs reach the
+clock with 2 ns edges. The whole-circuit benches (func, wake, wake_ready, wake_offsets, standby_entry) run the sequencer in d_cosim, and its outputs reach the
 regulator through dac bridges and sky130_fd_sc_hd__buf_2 buffers supplied from VIN.
 
 ## Repository
