@@ -40,7 +40,7 @@ XMP6 OUT BPC TOP2 VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 
 * power down
 * The bias block keeps about 0.2 uA flowing into IB in standby, so every node idles near its working point and
 * the pair's gate charge does not kick FB when EN rises. EN only releases OUT, which is held at VIN while low.
-XMPOFF OUT EN VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, no DC current
+XMPOFF OUT EN VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, no DC current
 
 * estimated wire loads
 CWTAIL TAIL VSS 5f

@@ -6,8 +6,8 @@
 XMPASS VOUT G VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 mult=12 m=12
 
 * gate pull-up, on while PASS_EN is low
-* 4 um thin device slews 8 pF of gate and Miller load to VIN in under 20 ns
-XMPULL G PASS_EN VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L=0.5 because at L=0.15 its off-state leakage loaded the gate at the hot corner and cut the amplifier gain
+XMPULL G PASS_EN VIN VIN sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * preset replica
 * 1/24 of the pass width at IB (0.2 uA) puts RP where the pass device carries about 5 uA

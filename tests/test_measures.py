@@ -19,13 +19,11 @@ def run(deck, tmp_path, params=None):
     for name, value in (params or {}).items():
         text, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
         assert count == 1, name
-    case = CASES / f"run_{tmp_path.name}_{deck}"
+    text = re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {(CASES / match.group(1)).resolve()}", text)
+    case = tmp_path / deck
     case.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", str(case)], cwd=CASES, capture_output=True, text=True, timeout=120,
-                              env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
-    finally:
-        case.unlink()
+    done = subprocess.run(["ngspice", "-b", str(case)], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
     output = done.stdout + done.stderr
     figures = {name.lower(): float(value) for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\b", output)}
     return figures, output
@@ -122,4 +120,30 @@ def test_thin_offset_reads_reference_at_pin(tmp_path):
 def test_thin_offset_without_trip_fails(tmp_path):
     figures, output = run("thin_offset_measures.sp", tmp_path, {"vstop": 0.65})
     assert "thin_vos_mv" not in figures
+    assert "failed" in output
+
+
+def test_swing_low_edge_known(tmp_path):
+    # gain 6000 sech^2 falls to 1000 where cosh = sqrt(6), so G = 0.9 - 0.6 tanh(1.5447) = 0.3523 V
+    figures, _ = run("swing_measures.sp", tmp_path)
+    assert figures["swing_low_v"] == pytest.approx(0.3523, abs=0.003)
+    assert figures["fb_low"] == pytest.approx(0.6 - 1.5447e-4, abs=5e-6)
+    assert figures["gain_peak"] == pytest.approx(6000, rel=0.02)
+
+
+def test_swing_follows_gain(tmp_path):
+    # a third of the gain: cosh = sqrt(2), G = 0.9 - 0.6 tanh(0.8814) = 0.4757 V
+    figures, _ = run("swing_measures.sp", tmp_path, {"a": 3333.3})
+    assert figures["swing_low_v"] == pytest.approx(0.4757, abs=0.003)
+
+
+def test_swing_with_inverted_gain_fails(tmp_path):
+    figures, output = run("swing_measures.sp", tmp_path, {"sign": -1})
+    assert "swing_low_v" not in figures
+    assert "failed" in output
+
+
+def test_swing_below_60db_fails(tmp_path):
+    figures, output = run("swing_measures.sp", tmp_path, {"a": 1000})
+    assert "swing_low_v" not in figures
     assert "failed" in output

@@ -71,3 +71,16 @@ def test_offset_top_follows_the_top():
     renamed = [line.replace(" VREF_EA ", " VREF ").replace(" VREF_THIN ", " VREF ") for line in body[1:-1]]
     assert renamed == top[1:-1]
     assert body[0].split()[2:11] == top[0].split()[2:]
+
+
+def test_loop_top_follows_the_top():
+    """The loop bench joins the blocks as the top does, with the loop opened at the divider's top."""
+    ties = {"VSS": "0", "EA_EN": "VIN", "PASS_EN": "VIN", "PRESET": "0", "THIN_EN": "0"}
+    expected = []
+    for line in statements(ROOT / "netlist/annexrail.spice")[1:-1]:
+        words = [ties.get(word, word) for word in line.split()]
+        if words[0] == "XDIV":
+            words[1] = "DIVTOP"
+        expected.append(" ".join(words))
+    copy = [line for line in statements(ROOT / "benches/loop.sp") if line.startswith(("X", "CW"))]
+    assert copy == expected
