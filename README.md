@@ -51,12 +51,12 @@ The project's configuration adds rows of its own, from the later reviews of the 
 | Row | Limit | Worst (schematic) | Where | Status |
 |---|---|---|---|---|
 | ready_time, READY after the SLEEP edge, WAKE_CYCLES = 6, clock of 100 and 102 ns | at most 1 us | 0.918 us | ss_cold, 0 uA, 102 ns | met |
-| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 53.0 mV | ff_hot, 0 uA, 102 ns | met |
+| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 52.9 mV | ff_hot, 0 uA, 102 ns | met |
 | thin_offset, stop comparator offset sigma | at most 1.5 mV | 1.47 mV | tt | met |
-| wake_offset_time, offsets of 7.5 mV (amplifier) and 4.5 mV (stop) in each pairing of signs | at most 1 us | 0.841 us | ss_cold, 20 uA | met |
+| wake_offset_time, offsets of 7.5 mV (amplifier) and 4.5 mV (stop) in each pairing of signs | at most 1 us | 0.842 us | ss_cold, 20 uA | met |
 | wake_offset_overshoot, the same runs | at most 1.26 V | 1.243 V | ff_hot, 0 uA | met |
 | entry_low, lowest VOUT after SLEEP rises in ACTIVE at 2 mA, load stopped in the drain, 0 and 20 uA | at least 0.8 V | 0.861 V | ss_cold, 20 uA | met |
-| entry_high, highest VOUT in the same runs | at most 1.26 V | 1.2606 V | ff_hot, 0 uA | missed |
+| entry_high, highest VOUT in the same runs | at most 1.26 V | 1.2608 V | ff_hot, 0 uA | missed |
 
 The figures of wake_time, ready_time, ready_undershoot, wake_offset_time, entry_low and entry_high come from
 `signoff sim signoff/annexrail.toml BENCH --corner C` at the three corners, which runs the same decks, after the
