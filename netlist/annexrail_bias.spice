@@ -14,10 +14,10 @@ XMEASW IB_EA EA_EN IEA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.
 XMEAB IEAB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMEABSW IB_EA BOOST IEAB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* boost gate: on at once through the follower, off over about 0.5 us through RBOOST (0.5 Mohm) and CBOOST (1 pF)
+* boost gate: on at once through the follower, off over about 1 us as a 0.7 uA sink discharges CBOOST (1 pF)
 * A sudden drop of the amplifier's bias kicks the gate down and the rail up by some 25 mV at the end of WAKE.
 XMBOOSTF VIN PRESET BOOST VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRBOOST BOOST PRESET VSS sky130_fd_pr__res_xhigh_po w=0.35 l=88
+XMBOOSTREL BOOST IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/15 of IBIAS
 XCBOOST BOOST VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * wake-comparator mirror, 1:1

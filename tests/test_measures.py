@@ -147,3 +147,20 @@ def test_swing_below_60db_fails(tmp_path):
     figures, output = run("swing_measures.sp", tmp_path, {"a": 1000})
     assert "swing_low_v" not in figures
     assert "failed" in output
+
+
+def test_handover_known(tmp_path):
+    figures, _ = run("handover_measures.sp", tmp_path)
+    assert figures["thin_firings"] == pytest.approx(3, abs=0.05)
+    assert figures["handover_ns"] == pytest.approx(200, abs=2)
+    assert figures["vg_thin_off"] == pytest.approx(1.8 - 1.1 * 0.999, abs=0.01)
+
+
+def test_handover_counts_a_full_glitch(tmp_path):
+    figures, _ = run("handover_measures.sp", tmp_path, {"glitch": 1.8})
+    assert figures["thin_firings"] == pytest.approx(4, abs=0.05)
+
+
+def test_handover_after_thin_en_is_negative(tmp_path):
+    figures, _ = run("handover_measures.sp", tmp_path, {"tlast": "3.1u"})
+    assert figures["handover_ns"] == pytest.approx(-100, abs=2)
