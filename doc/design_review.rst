@@ -106,9 +106,9 @@ landing's schematics. They are kept in the same table.
        load still on, and the rail fell to 0.317 V at tt, under 0.8 V for 0.95 us.
      - data loss
      - A DRAIN state of 10 cycles. READY falls first, PASS_EN at the end of the drain, and SLEEP falling during the
-       drain returns to ACTIVE. The README's Operation section gives the protocol.
-     - rows entry_low and entry_high (standby_entry bench, every corner, 0 and 20 uA); entry_high is open at
-       ff_hot, 0 uA (1.2608 V); note "Standby entry with the load still on"
+       drain returns to ACTIVE. The project overview gives the protocol (section "Entering standby").
+     - rows entry_low and entry_high (standby_entry bench, every corner, 0 and 20 uA); note "Standby entry with the
+       load still on"
 
 One finding was rejected. It claimed that the divider's share of the error budget was misstated by a factor of two.
 VOUT is VREF (1 + R1/R2), so a ratio error moves VOUT by 0.6 V times that error, and a 0.17 % ratio sigma gives

@@ -9,7 +9,7 @@ The bench itself hid the slow case. SLEEP fell at a fixed 2.003 us, which is 3 n
 clock. With a 102 ns clock the same time lies 38 ns before an edge, and the same run read a false 0.957 us.
 
 We took the cycle out ahead of WAKE rather than out of WAKE. WAKE stays at N_MIN = 6 cycles, because at ss_cold
-and 20 uA the thin driver stops only 17.6 ns before THIN_EN falls (handover_ns). The synchronizer keeps its first
+and 20 uA the thin driver stops only 29 ns before THIN_EN falls (handover_ns). The synchronizer keeps its first
 flop, and the state, count and control flops act as its second stage. They see the first flop only through the
 next-state logic, which leaves nearly a whole period for it to resolve, as a separate second flop would. PREP now
 begins on the second rising edge after SLEEP falls, and READY comes 9 periods less the phase after SLEEP.
@@ -21,8 +21,8 @@ With `signoff sim signoff/annexrail.toml wake_ready --corner C` (schematic):
 | corner | ready_us at 100 ns | ready_us at 102 ns | ready_undershoot_mv, worst |
 |---|---|---|---|
 | tt | 0.8996 | 0.9176 | 21.1 (102 ns, 0 uA) |
-| ss_cold | 0.8997 | 0.9177 | 25.9 (100 ns, 20 uA) |
-| ff_hot | 0.8995 | 0.9175 | 52.9 (102 ns, 0 uA) |
+| ss_cold | 0.8997 | 0.9177 | 39.4 (100 ns, 20 uA) |
+| ff_hot | 0.8995 | 0.9175 | 53.7 (102 ns, 0 uA) |
 
 The earlier PREP also shortens the wake time by one period. The wake bench reads t_wake 0.658 us at ss_cold and
-20 uA, with handover_ns unchanged at 17.6 ns.
+20 uA, with handover_ns unchanged at 29 ns.
