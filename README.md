@@ -100,11 +100,11 @@ at tt and 0 uA, 288 ns at tt and 20 uA, 17 ns at ss_cold and 20 uA (sign-off run
 
 | cell | ports | contents |
 |---|---|---|
-| annexrail_bias | VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP | IBIAS diode, gated and always-on NMOS mirrors, amplifier boost with a slow release |
+| annexrail_bias | VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP BOOST | IBIAS diode, gated and always-on NMOS mirrors, amplifier boost with a slow release |
 | annexrail_ea | VIN VSS VREF FB OUT IB EN | folded cascode, lvt PMOS pair, NMOS cascoded sinks, lvt cascode mirror |
 | annexrail_cc | G VOUT | 4 pF MIM in series with 16 kohm of res_high_po |
 | annexrail_div | VOUT FB FBW VSS EN | 88 res_high_po units, FB at unit 44, FBW at unit 45, 0.8 pF feed-forward MIM, foot switch |
-| annexrail_pass | VIN VSS G VOUT PASS_EN PRESET IB | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp |
+| annexrail_pass | VIN VSS G VOUT PASS_EN BOOST IB | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp |
 | annexrail_wake | VIN VSS VOUT FBW VREF IB EN | thin pfet_01v8 segment, current-limit replica, two-stage stop comparator, gate switches |
 | annexrail_clamp | VIN VSS VOUT IB | native NMOS follower, bias stack, 2 uA bleed |
 | annexrail_cout | VOUT VSS | four 5 pF MIM units |
