@@ -10,6 +10,7 @@ JOBS    ?= $(shell nproc)
 all: rtl netlists
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 netlists: netlist/annexrail_div.spice
 

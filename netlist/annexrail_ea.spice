@@ -42,19 +42,4 @@ XMP6 OUT BPC TOP2 VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 
 * the pair's gate charge does not kick FB when EN rises. EN only releases OUT, which is held at VIN while low.
 XMPOFF OUT EN VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, no DC current
 
-* estimated wire loads
-CWTAIL TAIL VSS 5f
-CWFOLD1 FOLD1 VSS 5f
-CWFOLD2 FOLD2 VSS 5f
-CWMIRIN MIRIN VSS 5f
-CWTOP1 TOP1 VSS 2f
-CWTOP2 TOP2 VSS 2f
-CWBN BN VSS 10f
-CWBNC BNC VSS 10f
-CWBPC BPC VSS 10f
-CWIB IB VSS 20f
-CWOUT OUT VSS 30f
-CWFB FB VSS 20f
-CWVREF VREF VSS 20f
-
 .ends annexrail_ea

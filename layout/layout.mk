@@ -1,0 +1,13 @@
+# Layouts drawn by their Magic scripts, in batch with the kit's rc file
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+.PHONY: layout
+layout: $(LAYOUTS)
+
+# Magic exits with 0 after a failed script, so the rule checks what it wrote.
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@ build/layout/$*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
+	test -s $@ && test -s build/layout/$*.mag || { tail -20 build/layout/$*.log; exit 1; }
