@@ -22,7 +22,7 @@ set devices {
     XMP4     pfet_01v8_lvt  16   2.5   4   TOP2   MIRIN  VIN
     XMP5     pfet_01v8_lvt  32   1     4   MIRIN  BPC    TOP1
     XMP6     pfet_01v8_lvt  32   1     4   OUT    BPC    TOP2
-    XMPOFF   pfet_01v8      1    0.15  1   OUT    EN     VIN
+    XMPOFF   pfet_01v8      1    0.5   1   OUT    EN     VIN
 }
 
 # floorplan from the bottom: guard ring kind, its net, and rows of strips

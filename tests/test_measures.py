@@ -147,3 +147,33 @@ def test_swing_below_60db_fails(tmp_path):
     figures, output = run("swing_measures.sp", tmp_path, {"a": 1000})
     assert "swing_low_v" not in figures
     assert "failed" in output
+
+
+def test_gain_known(tmp_path):
+    # 80 dB with a pole at 100 Hz: 1e4 / sqrt(101) at 1 kHz
+    figures, _ = run("ea_gain_measures.sp", tmp_path)
+    assert figures["gain_db"] == pytest.approx(59.957, abs=0.05)
+    assert figures["ugf_hz"] == pytest.approx(1e6, rel=0.02)
+
+
+def test_gain_follows_transconductance(tmp_path):
+    figures, _ = run("ea_gain_measures.sp", tmp_path, {"gm": "2m"})
+    assert figures["gain_db"] == pytest.approx(65.977, abs=0.05)
+
+
+def test_inverted_gain_fails(tmp_path):
+    figures, output = run("ea_gain_measures.sp", tmp_path, {"sign": -1})
+    assert "gain_db" not in figures
+    assert "failed" in output
+
+
+def test_gain_without_output_fails(tmp_path):
+    figures, output = run("ea_gain_measures.sp", tmp_path, {"gm": 0})
+    assert "gain_db" not in figures
+    assert "failed" in output
+
+
+def test_gain_without_input_fails(tmp_path):
+    figures, output = run("ea_gain_unconnected.sp", tmp_path)
+    assert "gain_db" not in figures
+    assert "failed" in output
