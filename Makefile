@@ -18,17 +18,20 @@ netlist/annexrail_div.spice: netlist/gen_div.py
 	$(PYTHON) netlist/gen_div.py > $@
 
 # whole circuit at typical: power-up, standby, wake and 1 mA
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) func --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # The sign-off prints what is still open; only a last line of SIGNOFF PASS is signed off.
-signoff: rtl
+# Every configuration under signoff/ is run, the drawn cells' own and the regulator's, which simulates them extracted.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: rtl layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 test: rtl-lint signoff unit
 
