@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/annexrail.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists sim test unit signoff clean
+.PHONY: all netlists sim test unit signoff crossings clean
 
 all: rtl netlists
 
@@ -20,6 +20,10 @@ netlist/annexrail_div.spice: netlist/gen_div.py
 # whole circuit at typical: power-up, standby, wake and 1 mA
 sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) func --corner tt
+
+# crossing corners, outside CI; the figures go into doc/notes/crossings.md
+crossings: rtl layout
+	crossings/run.sh
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -96,3 +96,64 @@ below gives the failing case that was shown, how bad it was, what changed and wh
 One finding was rejected. It claimed that the divider's share of the error budget was misstated by a factor of two.
 VOUT is VREF (1 + R1/R2), so a ratio error moves VOUT by 0.6 V times that error, and a 0.17 % ratio sigma gives
 3.06 mV at 3 sigma as planned. Its point about the contact heads' mismatch was taken, and the units are 1.41 um wide.
+
+Review of the first landing
+---------------------------
+
+The landed netlists were read again, with the CI run's decks rerun at more saved nodes, after the first landing.
+The cases below were seen in those runs (schematic) or worked out from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - wake bench, ff_hot, 0 uA. After READY the rail climbs from 1.205 V to 1.228 V and is still at 1.222 V 5 us
+       later, with FB 11 mV above VREF and G on the preset ceiling. At ff_hot the ceiling carries more than the
+       divider draws.
+     - blocks light-load accuracy in normal use
+     - An active bleed of about 9 uA in annexrail_pass, on with PASS_EN through a PMOS whose gate is the boost
+       gate, so it comes on as the boost is released and stays off in PREP and WAKE. A bleed switched by PRESET
+       met the row but stepped the rail back under 1.164 V at ss_cold with offsets (t_wake 1.34 us).
+     - rows light_load_high and light_load_low (wake bench, every corner, 0 and 20 uA). light_load_high is open
+       at 1.2254 V (ff_hot, 0 uA) after four recorded attempts; note "Light load in ACTIVE, and the active bleed"
+   * - D2
+     - wake bench, ss_cold, 20 uA. The thin driver fires several times inside WAKE while G creeps from the ceiling
+       near 0.8 V to its load level near 0.62 V, and its last firing ends 17 ns before THIN_EN falls.
+     - risks a hand-over cut by THIN_EN
+     - The wake decks print thin_firings. Four attempts (bleed, stronger boost, lower ceiling with more bleed)
+       showed that a ceiling low enough for ss_cold breaks light load at ff_hot. Ending the thin drive on the
+       pass current instead of the rail's level is left for a later revision.
+     - rows handover (wake, at least 100 ns) and handover_offsets (wake_offsets, above 0), both open at
+       29.5 ns and -0.22 ns at ss_cold, 20 uA; note "Hand-over at the slow, cold corner"
+   * - D4
+     - The boost release in annexrail_bias used a 0.5 Mohm res_xhigh_po, which in ngspice loses its temperature
+       coefficient, is slow, and can settle into a false operating point.
+     - risks every wake figure (false result)
+     - A 0.7 uA NMOS sink mirrored from IBIAS ramps BOOST down over 0.68 to 1.0 us.
+     - wake and wake_offsets benches; release times in the note "Boost release without res_xhigh_po"
+   * - D5
+     - The amplifier's lowest gate voltage with 60 dB of gain was never measured, and earlier block work read
+       0.38 V against the 0.3 V that the slow corner needs. The gate pull-up's leakage also cut the gain at ff_hot.
+     - risks full load at ss_cold on some chips
+     - Gate pull-up and amplifier off switch at L=0.5. Three attempts on the output stage either lost phase
+       margin and the wake peak (weakly inverted, large sinks) or gain (same-area sinks).
+     - ea_swing bench and row (at most 0.32 V), open at 0.447 V (ff_hot); note "Amplifier swing at the pass gate"
+   * - D6
+     - The clamp's mismatch sigma is about 9 mV and the window top is 0.972 V at ff_hot with no load, so 3 sigma
+       reaches the 1.0 V limit.
+     - risks retention on some chips
+     - None needed so far: the row reads 0.9950 V at ff_hot, 0 uA.
+     - row retention_mismatch (retention bench, 30 samples, 3 sigma, every corner, 0 and 20 uA)
+   * - D7
+     - benches/loop.sp carries its own copy of the top level's wiring, and no test compared it with the top.
+       The measure tests wrote their decks into tests/cases/.
+     - risks a loop figure of a circuit that is not the product
+     - tests/test_netlists.py compares the loop bench's blocks with netlist/annexrail.spice after the bench's
+       ties; the measure tests run their decks under pytest's tmp_path.
+     - make unit
