@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/annexrail.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists sim test unit signoff clean
+.PHONY: all netlists sim test unit signoff crossings clean
 
 all: rtl netlists
 
@@ -18,17 +18,24 @@ netlist/annexrail_div.spice: netlist/gen_div.py
 	$(PYTHON) netlist/gen_div.py > $@
 
 # whole circuit at typical: power-up, standby, wake and 1 mA
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) func --corner tt
+
+# crossing corners, outside CI; the figures go into doc/notes/crossings.md
+crossings: rtl layout
+	crossings/run.sh
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # The sign-off prints what is still open; only a last line of SIGNOFF PASS is signed off.
-signoff: rtl
+# Every configuration under signoff/ is run, the drawn cells' own and the regulator's, which simulates them extracted.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: rtl layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 test: rtl-lint signoff unit
 
