@@ -171,5 +171,5 @@ The cases below were seen in those runs (schematic) or worked out from them.
      - data loss
      - A DRAIN state of 10 cycles. READY falls first, PASS_EN at the end of the drain, and SLEEP falling during the
        drain returns to ACTIVE. The project overview gives the protocol (section "Entering standby").
-     - rows entry_low and entry_high (standby_entry bench, every corner, 0 and 20 uA); note "Standby entry with the
-       load still on"
+     - rows entry_low and entry_high (standby_entry bench, every corner, 0 and 20 uA). entry_high is open at
+       1.2602 V (ff_hot, 0 uA); note "Standby entry with the load still on"

@@ -38,7 +38,7 @@ schematic netlists (no block is extracted yet). The worst value over the corners
 | phase_margin at 0.1 and 2 mA | at least 45 deg | 54.6 deg | ff_hot, 0.1 mA | met |
 | undershoot, 0.1 to 2 mA in 1 us | at most 150 mV | 45.1 mV | ff_hot | met |
 | psrr_10k at 1 mA | at least 40 dB | 47.2 dB | ff_hot | met |
-| wake_time from retention, 0 and 20 uA | at most 1 us | 0.658 us | ss_cold, 20 uA | met |
+| wake_time from retention, 0 and 20 uA | at most 1 us | 0.656 us | ss_cold, 20 uA | met |
 | wake_overshoot | at most 1.26 V | 1.229 V | ff_hot, 20 uA | met |
 | wake_inrush | at most 15 mA | 2.63 mA | ff_hot, 20 uA | met |
 | iq, active | at most 110 uA | 67.2 uA | tt | met |
@@ -51,18 +51,17 @@ The project's configuration adds rows of its own, from the later reviews of the 
 | Row | Limit | Worst (schematic) | Where | Status |
 |---|---|---|---|---|
 | ready_time, READY after the SLEEP edge, WAKE_CYCLES = 6, clock of 100 and 102 ns | at most 1 us | 0.918 us | ss_cold, 0 uA, 102 ns | met |
-| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 53.7 mV | ff_hot, 0 uA, 102 ns | met |
+| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 52.5 mV | ff_hot, 0 uA, 102 ns | met |
 | thin_offset, stop comparator offset sigma | at most 1.5 mV | 1.47 mV | tt | met |
-| wake_offset_time, offsets of 7.5 mV (amplifier) and 4.5 mV (stop) in each pairing of signs | at most 1 us | 1.243 us | ss_cold, 20 uA, amplifier -7.5 mV, stop +4.5 mV | missed |
+| wake_offset_time, offsets of 7.5 mV (amplifier) and 4.5 mV (stop) in each pairing of signs | at most 1 us | 0.834 us | ss_cold, 20 uA | met |
 | wake_offset_overshoot, the same runs | at most 1.26 V | 1.243 V | ff_hot, 0 uA | met |
 | entry_low, lowest VOUT after SLEEP rises in ACTIVE at 2 mA, load stopped in the drain, 0 and 20 uA | at least 0.8 V | 0.861 V | ss_cold, 20 uA | met |
-| entry_high, highest VOUT in the same runs | at most 1.26 V | 1.2591 V | ff_hot, 0 uA | met |
+| entry_high, highest VOUT in the same runs | at most 1.26 V | 1.2602 V | ff_hot, 0 uA | missed |
 
 The figures of wake_time, ready_time, ready_undershoot, wake_offset_time, entry_low and entry_high come from
-`signoff sim signoff/annexrail.toml BENCH --corner C` at the three corners, which runs the same decks, after the
-sequencer gained its earlier PREP and its drain. wake_offset_time misses on the present netlists with either
-sequencer (1.340 us with the earlier one) and belongs to the open hand-over work (see the note "Hand-over at the
-slow, cold corner").
+`signoff sim signoff/annexrail.toml BENCH --corner C --schematic` at the three corners, which runs the same decks,
+after the sequencer gained its earlier PREP and its drain. entry_high is open in signoff/pending (see the note
+"Standby entry with the load still on").
 
 The rows of the real-number model, the sequencer's own bench and its flow are not built yet and stand in
 signoff/pending, with the layouts, the datasheet and the planted faults. The last line of the run is therefore
@@ -126,8 +125,8 @@ off. The exit protocol is:
 
 If SLEEP falls again during the drain, the sequencer goes straight back to ACTIVE and READY rises on the next edge,
 with no wake-up. As an example, the standby_entry bench starts from 2 mA in ACTIVE and ramps the load down to 20 uA
-over the drain. At tt the rail rises to 1.245 V as the load stops, and the clamp brings it into the window
-3.8 us after SLEEP rose. With no load at all the rail falls through the 2 uA bleed alone and takes 28.5 to 34.4 us
+over the drain. At tt the rail rises to 1.246 V as the load stops, and the clamp brings it into the window
+3.8 us after SLEEP rose. With no load at all the rail falls through the 2 uA bleed alone and takes 28.6 to 34.5 us
 to get below 1.0 V (t_window_us, schematic runs of that bench at the three corners).
 
 ## Blocks
