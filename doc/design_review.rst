@@ -126,9 +126,10 @@ The cases below were seen in those runs (schematic) or worked out from them.
      - wake bench, ss_cold, 20 uA. The thin driver fires several times inside WAKE while G creeps from the ceiling
        near 0.8 V to its load level near 0.62 V, and its last firing ends 17 ns before THIN_EN falls.
      - risks a hand-over cut by THIN_EN
-     - The wake decks print thin_firings. Four attempts (bleed, stronger boost, lower ceiling with more bleed)
-       showed that a ceiling low enough for ss_cold breaks light load at ff_hot. Ending the thin drive on the
-       pass current instead of the rail's level is left for a later revision.
+     - The wake decks print thin_firings. Five attempts (more bleed, a stronger boost, a lower ceiling with more
+       bleed, and a ceiling lowered only in PREP and WAKE) showed that a ceiling low enough for ss_cold breaks
+       light load or the wake peak at ff_hot. Ending the thin drive on the pass current instead of the rail's
+       level is left for a later revision.
      - rows handover (wake, at least 100 ns) and handover_offsets (wake_offsets, above 0), both open at
        29.5 ns and -0.22 ns at ss_cold, 20 uA; note "Hand-over at the slow, cold corner"
    * - D4
