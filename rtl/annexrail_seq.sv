@@ -9,7 +9,7 @@ module annexrail_seq #(
     parameter int N_MIN   = 6,
     // Ten cycles cover the load's 1 us release at 10 MHz. Don't lengthen the
     // drain: the gate pull-up at its end cuts the release's overshoot short,
-    // and with the loop alone the rail peaks some 12 mV higher.
+    // and with the loop alone the rail peaks 10 to 15 mV higher.
     parameter int N_DRAIN = 10
 ) (
     input  logic       clk,
