@@ -28,7 +28,7 @@ XMCLAMPEN CD PASS_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=
 * About 9 uA keeps the ceiling current under the rail's smallest draw in ACTIVE at every corner. It stays off in
 * PREP and WAKE, so the thick device takes over the load before the thin driver's hand-over. The PMOS follows the
 * boost gate's slow ramp, so the bleed comes on over the release instead of stepping the rail at light load.
-XMBLEEDP BLEED BOOST VOUT VIN sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBLEEDP BLEED BOOST VOUT VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBLEEDN BLEED PASS_EN VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wiring
