@@ -71,3 +71,14 @@ def test_offset_top_follows_the_top():
     renamed = [line.replace(" VREF_EA ", " VREF ").replace(" VREF_THIN ", " VREF ") for line in body[1:-1]]
     assert renamed == top[1:-1]
     assert body[0].split()[2:11] == top[0].split()[2:]
+
+
+def test_divider_layout_follows_generator():
+    script = (ROOT / "layout/annexrail_div.tcl").read_text()
+    drawn = {name: float(value) for name, value in re.findall(r"(?m)^set (\w+) ([-+\d.]+)$", script)}
+    source = (ROOT / "netlist/gen_div.py").read_text()
+    typed = {name: float(value) for name, value in re.findall(r"(?m)^([A-Z_]+) = ([-+\d.]+)$", source)}
+    pairs = {"units": "UNITS", "fb_unit": "FB_UNIT", "fbw_unit": "FBW_UNIT", "unit_width": "WIDTH",
+             "unit_length": "LENGTH", "cff_side": "CFF_SIDE", "foot_width": "FOOT_WIDTH", "foot_length": "FOOT_LENGTH"}
+    for name, constant in pairs.items():
+        assert drawn[name] == typed[constant], f"{name} is {drawn[name]} in the layout, {constant} is {typed[constant]}"
