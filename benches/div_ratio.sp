@@ -1,10 +1,11 @@
-* Annexrail divider: ratio and stop tap at a 1.2 V rail
+* Annexrail divider: ratio and stop tap at a 1.2 V rail, and the stop tap during a wake-up ramp
 .include ../netlist/annexrail_div.spice
 .param vdd=1.8
 
 * rail from a source through its wiring, foot switch on
+* The rail holds 1.2 V, falls slowly to 0.9 V and then climbs back at 3 V/us, as the thin segment drives it.
 VSUP VIN 0 {vdd}
-VRAIL RAILSRC 0 1.2
+VRAIL RAILSRC 0 pwl(0 1.2 1u 1.2 1.5u 0.9 2.5u 0.9 2.6u 1.2 3u 1.2)
 RRAIL RAILSRC VOUT 10
 XDIV VOUT FB FBW 0 VIN annexrail_div
 
@@ -12,10 +13,7 @@ XDIV VOUT FB FBW 0 VIN annexrail_div
 CFB FB 0 300f
 CFBW FBW 0 100f
 
-.tran 10n 1u
-.meas tran vout avg v(vout) from=0.5u to=1u
-.meas tran vfb avg v(fb) from=0.5u to=1u
-.meas tran vfbw avg v(fbw) from=0.5u to=1u
-.meas tran div_ratio param='vfb/vout'
-.meas tran stop_ratio param='vfbw/vout'
+.save v(vout) v(fb) v(fbw)
+.tran 1n 3u
+.include include/div_measures.spice
 .end

@@ -6,7 +6,7 @@ set fb_unit 44
 set fbw_unit 45
 set unit_width 2.85
 set unit_length 15
-set cff_side 20
+set cff_side 23
 set foot_width 10
 set foot_length 0.15
 

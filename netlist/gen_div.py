@@ -8,7 +8,7 @@ FBW_UNIT = 45
 WIDTH = 2.85
 LENGTH = 15
 DUMMIES = 2
-CFF_SIDE = 20
+CFF_SIDE = 23
 FOOT_WIDTH = 10
 FOOT_LENGTH = 0.15
 
@@ -46,7 +46,9 @@ def main():
     lines += [
         "",
         "* feed-forward capacitor across the top leg, top plate on VOUT",
-        "* It cancels the pole of the amplifier's input capacitance on FB and keeps FBW in step with VOUT during wake-up.",
+        "* It cancels the pole of the amplifier's input capacitance on FB and sets how far FBW leads the rail during",
+        "* wake-up. The larger units and the drawn wiring load FB more than the first string did, so the side grew",
+        "* from 20 um to 23 um to keep the first string's lead.",
         f"XCFF VOUT FB sky130_fd_pr__cap_mim_m3_1 w={CFF_SIDE} l={CFF_SIDE}",
         "",
         "* foot switch, about 60 ohm against 1.8 kohm a unit",

@@ -123,3 +123,28 @@ def test_thin_offset_without_trip_fails(tmp_path):
     figures, output = run("thin_offset_measures.sp", tmp_path, {"vstop": 0.65})
     assert "thin_vos_mv" not in figures
     assert "failed" in output
+
+
+def test_divider_ratios_and_lead(tmp_path):
+    figures, _ = run("div_measures.sp", tmp_path)
+    assert figures["div_ratio"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["stop_ratio"] == pytest.approx(0.6138 / 1.2, abs=1e-6)
+    assert figures["stop_lead_mv"] == pytest.approx((0.63 * 1.2 / 0.6138 - 1.2) * 1000, abs=0.05)
+
+
+def test_divider_lag_reads_negative(tmp_path):
+    figures, _ = run("div_measures.sp", tmp_path, {"vfbw_end": 0.6})
+    assert figures["stop_lead_mv"] == pytest.approx((0.6 * 1.2 / 0.6138 - 1.2) * 1000, abs=0.05)
+    assert figures["stop_lead_mv"] < 0
+
+
+def test_divider_without_tap_fails(tmp_path):
+    text = (CASES / "div_measures.sp").read_text()
+    broken = CASES / "div_measures_no_fbw.sp"
+    broken.write_text(text.replace("VFBW FBW 0", "VFBW FBX 0").replace("RFBW FBW 0", "RFBW FBX 0"))
+    try:
+        figures, output = run(broken.name, tmp_path)
+    finally:
+        broken.unlink()
+    assert "stop_ratio" not in figures
+    assert "stop_lead_mv" not in figures
