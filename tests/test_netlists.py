@@ -84,3 +84,14 @@ def test_loop_top_follows_the_top():
         expected.append(" ".join(words))
     copy = [line for line in statements(ROOT / "benches/loop.sp") if line.startswith(("X", "CW"))]
     assert copy == expected
+
+
+def test_divider_layout_follows_generator():
+    script = (ROOT / "layout/annexrail_div.tcl").read_text()
+    drawn = {name: float(value) for name, value in re.findall(r"(?m)^set (\w+) ([-+\d.]+)$", script)}
+    source = (ROOT / "netlist/gen_div.py").read_text()
+    typed = {name: float(value) for name, value in re.findall(r"(?m)^([A-Z_]+) = ([-+\d.]+)$", source)}
+    pairs = {"units": "UNITS", "fb_unit": "FB_UNIT", "fbw_unit": "FBW_UNIT", "unit_width": "WIDTH",
+             "unit_length": "LENGTH", "cff_side": "CFF_SIDE", "foot_width": "FOOT_WIDTH", "foot_length": "FOOT_LENGTH"}
+    for name, constant in pairs.items():
+        assert drawn[name] == typed[constant], f"{name} is {drawn[name]} in the layout, {constant} is {typed[constant]}"
