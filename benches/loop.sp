@@ -11,7 +11,7 @@ XEA VIN 0 VREF FB G IB_EA VIN annexrail_ea
 XCC G VOUT annexrail_cc
 XDIV DIVTOP FB FBW 0 VIN annexrail_div
 XPASS VIN 0 G VOUT VIN BOOST IB_PRESET annexrail_pass
-XWAKE VIN 0 VOUT FBW VREF IB_WAKE 0 annexrail_wake
+XWAKE VIN 0 VOUT FBW VREF IB_WAKE 0 G annexrail_wake
 XCLAMP VIN 0 VOUT IB_CLAMP annexrail_clamp
 XCOUT VOUT 0 annexrail_cout
 CWVOUT VOUT 0 200f

@@ -5,7 +5,7 @@
 
 * the bias block with PRESET high feeds IB_WAKE; THIN_EN high
 XBIAS VIN 0 IBIAS VIN VIN IB_EA IB_WAKE IB_PRESET IB_CLAMP BOOST annexrail_bias
-XWAKE VIN 0 VOUT FBW VREF IB_WAKE VIN annexrail_wake
+XWAKE VIN 0 VOUT FBW VREF IB_WAKE VIN G annexrail_wake
 * the other bias outputs sink into their own diode loads in the top level; here into 0.6 V
 VIBEA IB_EA 0 0.6
 VIBPRE IB_PRESET 0 0.6

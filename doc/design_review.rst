@@ -124,22 +124,14 @@ The cases below were seen in those runs (schematic) or worked out from them.
        at 1.2254 V (ff_hot, 0 uA) after four recorded attempts; note "Light load in ACTIVE, and the active bleed"
    * - D2
      - wake bench, ss_cold, 20 uA. The thin driver fires several times inside WAKE while G creeps from the ceiling
-       near 0.8 V to its load level near 0.62 V, and its last firing ends 17 ns before THIN_EN falls.
+       near 0.8 V to its load level near 0.62 V, and its last firing ends 17 ns before THIN_EN falls. With the
+       divider extracted, six or seven firings at every corner and wake_offset_time 1.21 us.
      - risks a hand-over cut by THIN_EN
-     - The wake decks print thin_firings. Five attempts (more bleed, a stronger boost, a lower ceiling with more
-       bleed, and a ceiling lowered only in PREP and WAKE) showed that a ceiling low enough for ss_cold breaks
-       light load or the wake peak at ff_hot. Ending the thin drive on the pass current instead of the rail's
-       level is left for a later revision.
-     - rows handover (wake, at least 100 ns) and handover_offsets (wake_offsets, above 0), both open at
-       29.5 ns and -0.22 ns at ss_cold, 20 uA; note "Hand-over at the slow, cold corner"
-   * - D3
-     - READY rose 0.9994 us after SLEEP with a 100 ns clock and 1.0194 us with a 102 ns clock (ss_cold, 20 uA).
-       The benches' fixed SLEEP time was the slowest phase only at 100 ns and read a false 0.957 us at 102 ns.
-     - no clock tolerance
-     - The state register is the synchronizer's second stage, so PREP starts a cycle sooner and WAKE keeps
-       N_MIN = 6. The wake decks take a clock_period parameter and put SLEEP 3 ns after an edge at any period.
-     - rows ready_time and ready_undershoot at 100 and 102 ns (wake_ready bench, every corner, 0 and 20 uA); note
-       "READY with a slow clock"
+     - A weak sink in annexrail_wake (XMASSIST, about 17 uA) pulls the pass gate down while the thin driver fires,
+       so the thick device takes over within two to four firings. Five attempts on the amplifier's side (more
+       bleed, stronger boost, lower ceilings) are recorded; a lower ceiling breaks light load at ff_hot.
+     - rows handover (wake, at least 100 ns) and handover_offsets (wake_offsets, above 0); the wake decks print
+       thin_firings; note "Hand-over at the slow, cold corner"
    * - D4
      - The boost release in annexrail_bias used a 0.5 Mohm res_xhigh_po, which in ngspice loses its temperature
        coefficient, is slow, and can settle into a false operating point.

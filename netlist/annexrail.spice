@@ -6,7 +6,7 @@ XEA VIN VSS VREF FB G IB_EA EA_EN annexrail_ea
 XCC G VOUT annexrail_cc
 XDIV VOUT FB FBW VSS EA_EN annexrail_div
 XPASS VIN VSS G VOUT PASS_EN BOOST IB_PRESET annexrail_pass
-XWAKE VIN VSS VOUT FBW VREF IB_WAKE THIN_EN annexrail_wake
+XWAKE VIN VSS VOUT FBW VREF IB_WAKE THIN_EN G annexrail_wake
 XCLAMP VIN VSS VOUT IB_CLAMP annexrail_clamp
 XCOUT VOUT VSS annexrail_cout
 

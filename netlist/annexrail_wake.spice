@@ -1,5 +1,5 @@
 * annexrail_wake: thin-oxide wake-up segment, its current limit and stop comparator
-.subckt annexrail_wake VIN VSS VOUT FBW VREF IB EN
+.subckt annexrail_wake VIN VSS VOUT FBW VREF IB EN G
 
 * current-limit replica, 10 uA from IB
 XMREP IB IB VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,6 +44,11 @@ XMI2P ON ONB VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=
 XMI2N ON ONB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wiring
+* hand-over assist
+* While the thin driver fires, a weak sink also pulls the pass gate down, so the thick device takes over the load
+* within a few firings instead of waiting for the amplifier's small error.
+XMASSIST G ON VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 CTG TG 0 20f
 CTAIL TAIL 0 5f
 CMIRROR MIRROR 0 3f

@@ -138,7 +138,7 @@ to get below 1.0 V (t_window_us, schematic runs of that bench at the three corne
 | annexrail_cc | G VOUT | 4 pF MIM in series with 16 kohm of res_high_po |
 | annexrail_div | VOUT FB FBW VSS EN | 88 res_high_po units, FB at unit 44, FBW at unit 45, 0.8 pF feed-forward MIM, foot switch |
 | annexrail_pass | VIN VSS G VOUT PASS_EN BOOST IB | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp |
-| annexrail_wake | VIN VSS VOUT FBW VREF IB EN | thin pfet_01v8 segment, current-limit replica, two-stage stop comparator, gate switches |
+| annexrail_wake | VIN VSS VOUT FBW VREF IB EN G | thin pfet_01v8 segment, current-limit replica, two-stage stop comparator, gate switches |
 | annexrail_clamp | VIN VSS VOUT IB | native NMOS follower, bias stack, 2 uA bleed |
 | annexrail_cout | VOUT VSS | four 5 pF MIM units |
 | annexrail (top) | VIN VSS VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN | the blocks above |
