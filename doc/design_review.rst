@@ -118,10 +118,10 @@ The cases below were seen in those runs (schematic) or worked out from them.
        divider draws.
      - blocks light-load accuracy in normal use
      - An active bleed of about 9 uA in annexrail_pass, on with PASS_EN through a PMOS whose gate is the boost
-       gate, so it comes on as the boost is released and stays off in PREP and WAKE. A bleed switched by PRESET
-       met the row but stepped the rail back under 1.164 V at ss_cold with offsets (t_wake 1.34 us).
-     - rows light_load_high and light_load_low (wake bench, every corner, 0 and 20 uA). light_load_high is open
-       at 1.2254 V (ff_hot, 0 uA) after four recorded attempts; note "Light load in ACTIVE, and the active bleed"
+       gate, so it stays off in PREP and WAKE and comes on as the boost is released. A bleed switched by PRESET
+       stepped the rail back under 1.164 V at ss_cold with offsets (t_wake 1.34 us).
+     - rows light_load_high and light_load_low (wake bench, every corner, 0 and 20 uA), worst 1.2195 V at ff_hot;
+       note "Light load in ACTIVE, and the active bleed"
    * - D2
      - wake bench, ss_cold, 20 uA. The thin driver fires several times inside WAKE while G creeps from the ceiling
        near 0.8 V to its load level near 0.62 V, and its last firing ends 17 ns before THIN_EN falls. With the
@@ -132,6 +132,14 @@ The cases below were seen in those runs (schematic) or worked out from them.
        bleed, stronger boost, lower ceilings) are recorded; a lower ceiling breaks light load at ff_hot.
      - rows handover (wake, at least 100 ns) and handover_offsets (wake_offsets, above 0); the wake decks print
        thin_firings; note "Hand-over at the slow, cold corner"
+   * - D3
+     - READY read 0.9998 us against the 1 us row, so a clock 2 % slow (102 ns) would read 1.0195 us. The bench
+       hid it, because SLEEP fell at a fixed 2.003 us, which is the worst phase only for a 100 ns clock.
+     - risks the first active access
+     - The state, count and control flops act as the synchronizer's second stage, so PREP begins a cycle sooner
+       and N_MIN stays at 6. SLEEP falls 3 ns after the 21st rising edge at any clock period.
+     - rows ready_time and ready_undershoot at clock periods of 100 and 102 ns (wake_ready bench, every corner,
+       0 and 20 uA), worst 0.9177 us; note "READY with a slow clock"
    * - D4
      - The boost release in annexrail_bias used a 0.5 Mohm res_xhigh_po, which in ngspice loses its temperature
        coefficient, is slow, and can settle into a false operating point.
@@ -144,12 +152,13 @@ The cases below were seen in those runs (schematic) or worked out from them.
      - risks full load at ss_cold on some chips
      - Gate pull-up and amplifier off switch at L=0.5. Three attempts on the output stage either lost phase
        margin and the wake peak (weakly inverted, large sinks) or gain (same-area sinks).
-     - ea_swing bench and row (at most 0.32 V), open at 0.447 V (ff_hot); note "Amplifier swing at the pass gate"
+     - ea_swing bench and row (at most 0.32 V), open at 0.456 V (ff_hot, amplifier extracted); note "Amplifier
+       swing at the pass gate"
    * - D6
      - The clamp's mismatch sigma is about 9 mV and the window top is 0.972 V at ff_hot with no load, so 3 sigma
        reaches the 1.0 V limit.
      - risks retention on some chips
-     - None needed so far: the row reads 0.9950 V at ff_hot, 0 uA.
+     - None needed: the row reads 0.9938 V at ff_hot, 0 uA, and 0.8268 V at ss_cold, 20 uA.
      - row retention_mismatch (retention bench, 30 samples, 3 sigma, every corner, 0 and 20 uA)
    * - D7
      - benches/loop.sp carries its own copy of the top level's wiring, and no test compared it with the top.
@@ -164,5 +173,5 @@ The cases below were seen in those runs (schematic) or worked out from them.
      - data loss
      - A DRAIN state of 10 cycles. READY falls first, PASS_EN at the end of the drain, and SLEEP falling during the
        drain returns to ACTIVE. The project overview gives the protocol (section "Entering standby").
-     - rows entry_low and entry_high (standby_entry bench, every corner, 0 and 20 uA). entry_high is open at
-       1.2602 V (ff_hot, 0 uA); note "Standby entry with the load still on"
+     - rows entry_low and entry_high (standby_entry bench, every corner, 0 and 20 uA), worst 0.861 V (ss_cold,
+       20 uA) and 1.2587 V (ff_hot, 0 uA); note "Standby entry with the load still on"

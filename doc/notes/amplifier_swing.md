@@ -5,7 +5,8 @@ network, and reads the lowest gate voltage at which dG/dFB is still 1000 (60 dB)
 at every corner, so that the slow, cold corner at 1.62 V can pull the gate to about 0.3 V with gain to spare.
 
 With the landed sizes the bench reads 0.410 V at tt, 0.390 V at ss_cold and 0.483 V at ff_hot (schematic,
-`signoff sim signoff/annexrail.toml ea_swing --corner C`). The row stays open with these figures.
+`signoff sim signoff/annexrail.toml ea_swing --corner C`). With the drawn amplifier extracted, the CI
+configuration's run reads 0.373 V at ss_cold and 0.456 V at ff_hot, its worst corner. The row stays open.
 
 ## Gate pull-up leakage
 
