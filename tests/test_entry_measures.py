@@ -1,30 +1,11 @@
 """Known-answer runs of the standby entry figures in benches/include/entry_measures.spice."""
-import os
-import pathlib
-import re
-import subprocess
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASE = ROOT / "tests/cases/entry_measures.sp"
-NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+from test_measures import run as run_case
 
 
 def run(tmp_path, params=None):
-    """Writes the case with its include made absolute into tmp_path, runs it on one thread and returns its figures."""
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    text = CASE.read_text().replace("../../benches/include/", f"{ROOT}/benches/include/")
-    for name, value in (params or {}).items():
-        text, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
-        assert count == 1, name
-    deck = tmp_path / "entry_measures.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
-    output = done.stdout + done.stderr
-    figures = {name.lower(): float(value) for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\b", output)}
-    return figures, output
+    return run_case("entry_measures.sp", tmp_path, params)
 
 
 def test_entry_known_answer(tmp_path):

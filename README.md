@@ -69,16 +69,19 @@ SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, ngspice 45 (with its vlnggen script), Verilator 5, the SKY130A kit
-under `$PDK_ROOT`, make, g++ and python3. On a fresh machine two commands do all the set-up:
+The project needs the sign-off command `signoff`, ngspice 45 (with its vlnggen script), Verilator 5, Magic, Netgen,
+KLayout, the SKY130A kit under `$PDK_ROOT`, make, g++ and python3. On a fresh machine two commands do all the set-up:
 
 ```
 make sim     # the whole circuit at typical: power-up, standby, wake through the sequencer, 1 mA
-make test    # the sequencer's build and lint, the whole sign-off run, and the project's own tests
+make test    # sequencer build and lint, the drawn cells, every sign-off configuration, the project's own tests
 ```
 
 `.ci/run` installs the Debian and Python packages that these use and then calls `make test`. A single bench at one
-corner runs with `signoff sim signoff/annexrail.toml BENCH --corner tt` once `make rtl` has built the sequencer.
+corner runs with `signoff sim signoff/annexrail.toml BENCH --corner tt` once `make rtl layout` has built the
+sequencer and the drawn cells. `make layout` draws annexrail_ea and annexrail_div from their Magic scripts into
+build/layout/, and `make plots` renders the PNGs under doc/ from them. `make crossings` runs the crossing corners
+(see the crossings note), which are not part of CI.
 
 ## Operation
 
@@ -109,8 +112,10 @@ the pass device carries about 5 uA, less than the divider and bleed draw; in ACT
 overshoot. In PREP and WAKE the amplifier runs at three times its bias. The thin segment (80 units of the
 current-limit replica, 0.4 to 0.8 mA) charges the rail until FBW passes VREF, which happens at 1.173 V, below the
 amplifier's lowest target. The amplifier then pulls the gate below the preset and the rail rises past the stop, so
-the thin driver stops by itself before THIN_EN falls. The wake bench prints how long before (handover_ns): 347 ns
-at tt and 0 uA, 288 ns at tt and 20 uA, 17 ns at ss_cold and 20 uA (sign-off run, schematic).
+the thin driver stops by itself before THIN_EN falls. While the thin driver fires, a weak sink in annexrail_wake
+also pulls the gate down, so the thick device takes over within two to four firings. The wake bench prints how
+long before THIN_EN the driver stopped (handover_ns, at least 300 ns at every corner) and how often it fired
+(thin_firings), from the CI run with the amplifier and divider extracted.
 
 ### Entering standby
 
@@ -125,9 +130,9 @@ off. The exit protocol is:
 
 If SLEEP falls again during the drain, the sequencer goes straight back to ACTIVE and READY rises on the next edge,
 with no wake-up. As an example, the standby_entry bench starts from 2 mA in ACTIVE and ramps the load down to 20 uA
-over the drain. At tt the rail rises to 1.246 V as the load stops, and the clamp brings it into the window
-3.8 us after SLEEP rose. With no load at all the rail falls through the 2 uA bleed alone and takes 28.6 to 34.5 us
-to get below 1.0 V (t_window_us, schematic runs of that bench at the three corners).
+over the drain. At tt the rail rises to 1.245 V as the load stops, and the clamp brings it into the window
+3.8 us after SLEEP rose. With no load at all the rail falls through the clamp's 2 uA bleed alone and takes 28.4 to
+34.3 us to get below 1.0 V (t_window_us, CI run at the three corners, amplifier and divider extracted).
 
 ## Blocks
 
@@ -136,15 +141,17 @@ to get below 1.0 V (t_window_us, schematic runs of that bench at the three corne
 | annexrail_bias | VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP BOOST | IBIAS diode, gated and always-on NMOS mirrors, amplifier boost with a slow release |
 | annexrail_ea | VIN VSS VREF FB OUT IB EN | folded cascode, lvt PMOS pair, NMOS cascoded sinks, lvt cascode mirror |
 | annexrail_cc | G VOUT | 4 pF MIM in series with 16 kohm of res_high_po |
-| annexrail_div | VOUT FB FBW VSS EN | 88 res_high_po units, FB at unit 44, FBW at unit 45, 0.8 pF feed-forward MIM, foot switch |
-| annexrail_pass | VIN VSS G VOUT PASS_EN BOOST IB | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp |
-| annexrail_wake | VIN VSS VOUT FBW VREF IB EN G | thin pfet_01v8 segment, current-limit replica, two-stage stop comparator, gate switches |
+| annexrail_div | VOUT FB FBW VSS EN | 88 res_high_po units of 2.85 x 15 um, FB at unit 44, FBW at unit 45, 1.1 pF feed-forward MIM, foot switch |
+| annexrail_pass | VIN VSS G VOUT PASS_EN BOOST IB | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp, 9 uA active bleed |
+| annexrail_wake | VIN VSS VOUT FBW VREF IB EN G | thin pfet_01v8 segment, current-limit replica, two-stage stop comparator, gate switches, hand-over sink on G |
 | annexrail_clamp | VIN VSS VOUT IB | native NMOS follower, bias stack, 2 uA bleed |
 | annexrail_cout | VOUT VSS | four 5 pF MIM units |
 | annexrail (top) | VIN VSS VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN | the blocks above |
 | annexrail_seq (rtl/) | clk rst_n sleep wake_cycles[3:0] ea_en pass_en preset thin_en ready | the sequencer, run in ngspice d_cosim |
 
 The cells are SPICE subcircuits under netlist/, one block a file. annexrail_div.spice is typed out by netlist/gen_div.py.
+annexrail_ea and annexrail_div are also drawn, by the Magic scripts in layout/, and every bench that includes them
+simulates their extracted netlists (capacitance only).
 The benches are plain ngspice decks under benches/. Their conventions: VIN through 1 ohm and 2 nH, VREF through
 1 kohm, a 10 uA IBIAS with 10 Mohm and 1 pF, the SRAM load as a current sink in parallel with 200 pF, and a 10 MHz
 clock with 2 ns edges. The whole-circuit benches (func, wake, wake_ready, wake_offsets, standby_entry) run the sequencer in d_cosim, and its outputs reach the
@@ -158,5 +165,7 @@ regulator through dac bridges and sky130_fd_sc_hd__buf_2 buffers supplied from V
 | benches/ | sign-off benches, with shared supplies and measurements in benches/include/ |
 | rtl/ | sequencer, d_cosim wrapper and its make rules |
 | signoff/ | configuration, the locked limits copy and the list of open items |
-| tests/ | the project's own tests, with their inputs in tests/cases/ |
+| layout/ | Magic scripts of the drawn cells and their make rules |
+| crossings/ | the configuration and script of the crossing corners |
+| tests/ | the project's own tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design review table and design notes |
