@@ -1,5 +1,5 @@
 * annexrail_bias: reference diode and mirrors to the other blocks
-.subckt annexrail_bias VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP BOOST
+.subckt annexrail_bias VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP
 
 * reference diode for the 10 uA IBIAS
 * long channel for matching, about 0.3 V of overdrive

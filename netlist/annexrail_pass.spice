@@ -1,5 +1,5 @@
 * annexrail_pass: thick-oxide pass device, gate pull-up and gate preset clamp
-.subckt annexrail_pass VIN VSS G VOUT PASS_EN BOOST IB
+.subckt annexrail_pass VIN VSS G VOUT PASS_EN IB
 
 * pass device
 * 12 x 100 um carries 2 mA at ss_cold 1.62 V with G near 0.45 V and 0.4 V across it
@@ -24,12 +24,10 @@ XMSHIFT IB IB RP RP sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 p
 XMCLAMP CD IB G G sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCLAMPEN CD PASS_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* active bleed, on while PASS_EN is high and the amplifier boost is released
-* About 9 uA keeps the ceiling current under the rail's smallest draw in ACTIVE at every corner. It stays off in
-* PREP and WAKE, so the thick device takes over the load before the thin driver's hand-over. The PMOS follows the
-* boost gate's slow ramp, so the bleed comes on over the release instead of stepping the rail at light load.
-XMBLEEDP BLEED BOOST VOUT VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBLEEDN BLEED PASS_EN VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* active bleed, on with PASS_EN
+* About 9 uA keeps the ceiling current under the rail's smallest draw from PREP on, at every corner, so the rail
+* can't creep up at light load while the gate sits on the ceiling.
+XMBLEED VOUT PASS_EN VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wiring
 CG G 0 30f

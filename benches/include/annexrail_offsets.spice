@@ -7,11 +7,11 @@
 VOS_EA VREF_EA VREF {vos_ea}
 VOS_THIN VREF_THIN VREF {vos_thin}
 
-XBIAS VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP BOOST annexrail_bias
+XBIAS VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP annexrail_bias
 XEA VIN VSS VREF_EA FB G IB_EA EA_EN annexrail_ea
 XCC G VOUT annexrail_cc
 XDIV VOUT FB FBW VSS EA_EN annexrail_div
-XPASS VIN VSS G VOUT PASS_EN BOOST IB_PRESET annexrail_pass
+XPASS VIN VSS G VOUT PASS_EN IB_PRESET annexrail_pass
 XWAKE VIN VSS VOUT FBW VREF_THIN IB_WAKE THIN_EN G annexrail_wake
 XCLAMP VIN VSS VOUT IB_CLAMP annexrail_clamp
 XCOUT VOUT VSS annexrail_cout

@@ -138,11 +138,11 @@ over the drain. At tt the rail rises to 1.245 V as the load stops, and the clamp
 
 | cell | ports | contents |
 |---|---|---|
-| annexrail_bias | VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP BOOST | IBIAS diode, gated and always-on NMOS mirrors, amplifier boost with a slow release |
+| annexrail_bias | VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP | IBIAS diode, gated and always-on NMOS mirrors, amplifier boost with a slow release |
 | annexrail_ea | VIN VSS VREF FB OUT IB EN | folded cascode, lvt PMOS pair, NMOS cascoded sinks, lvt cascode mirror |
 | annexrail_cc | G VOUT | 4 pF MIM in series with 16 kohm of res_high_po |
 | annexrail_div | VOUT FB FBW VSS EN | 88 res_high_po units of 2.85 x 15 um, FB at unit 44, FBW at unit 45, 1.1 pF feed-forward MIM, foot switch |
-| annexrail_pass | VIN VSS G VOUT PASS_EN BOOST IB | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp, 9 uA active bleed |
+| annexrail_pass | VIN VSS G VOUT PASS_EN IB | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp, 9 uA active bleed |
 | annexrail_wake | VIN VSS VOUT FBW VREF IB EN G | thin pfet_01v8 segment, current-limit replica, two-stage stop comparator, gate switches, hand-over sink on G |
 | annexrail_clamp | VIN VSS VOUT IB | native NMOS follower, bias stack, 2 uA bleed |
 | annexrail_cout | VOUT VSS | four 5 pF MIM units |
