@@ -117,21 +117,22 @@ The cases below were seen in those runs (schematic) or worked out from them.
        later, with FB 11 mV above VREF and G on the preset ceiling. At ff_hot the ceiling carries more than the
        divider draws.
      - blocks light-load accuracy in normal use
-     - An active bleed of about 9 uA in annexrail_pass, on with PASS_EN through a PMOS whose gate is the boost
-       gate, so it stays off in PREP and WAKE and comes on as the boost is released. A bleed switched by PRESET
-       stepped the rail back under 1.164 V at ss_cold with offsets (t_wake 1.34 us).
-     - rows light_load_high and light_load_low (wake bench, every corner, 0 and 20 uA), worst 1.2195 V at ff_hot;
-       note "Light load in ACTIVE, and the active bleed"
+     - An active bleed of about 9 uA in annexrail_pass, on with PASS_EN from PREP on. A bleed switched on at the
+       end of WAKE stepped the rail back under 1.164 V at ss_cold with offsets (t_wake 1.34 us), and one that
+       followed the boost's release came on too late at ff_hot.
+     - rows light_load_high and light_load_low (wake bench, every corner, 0 and 20 uA); note "Light load in
+       ACTIVE, and the active bleed"
    * - D2
      - wake bench, ss_cold, 20 uA. The thin driver fires several times inside WAKE while G creeps from the ceiling
        near 0.8 V to its load level near 0.62 V, and its last firing ends 17 ns before THIN_EN falls. With the
        divider extracted, six or seven firings at every corner and wake_offset_time 1.21 us.
      - risks a hand-over cut by THIN_EN
-     - A weak sink in annexrail_wake (XMASSIST, about 17 uA) pulls the pass gate down while the thin driver fires,
-       so the thick device takes over within two to four firings. Five attempts on the amplifier's side (more
+     - A 14 uA sink in annexrail_wake, mirrored from its bias, pulls the pass gate down while the thin driver
+       fires, so the thick device takes over within a few firings. Five attempts on the amplifier's side (more
        bleed, stronger boost, lower ceilings) are recorded; a lower ceiling breaks light load at ff_hot.
-     - rows handover (wake, at least 100 ns) and handover_offsets (wake_offsets, above 0); the wake decks print
-       thin_firings; note "Hand-over at the slow, cold corner"
+     - rows handover (wake, at least 100 ns, met) and handover_offsets (wake_offsets, above 0, open within a
+       nanosecond of zero in one pairing of offsets); the wake decks print thin_firings; note "Hand-over at the
+       slow, cold corner"
    * - D3
      - READY read 0.9998 us against the 1 us row, so a clock 2 % slow (102 ns) would read 1.0195 us. The bench
        hid it, because SLEEP fell at a fixed 2.003 us, which is the worst phase only for a 100 ns clock.

@@ -10,20 +10,25 @@ handover_offsets for a stop before THIN_EN falls with the offsets. The wake deck
 
 ## Fix
 
-annexrail_wake now pulls the pass gate down while its driver fires. XMASSIST, a 2/16 um NMOS gated by the
-driver's own enable ON, sinks some 17 uA from G, so each firing moves the gate about 0.2 V/us towards the load's
-level and the thick device takes over within two or three firings. The sink is off whenever the rail is above
-the stop, so the amplifier keeps the last word. annexrail_wake gained the port G for it.
+annexrail_wake now pulls the pass gate down while its driver fires. XMASSIST, switched by the driver's own enable
+ON, sinks 14 uA from G through a mirror of the block's bias IB, so each firing moves the gate towards the load's
+level and the thick device takes over within two to six firings. The sink is off whenever the rail is above the
+stop, so the amplifier keeps the last word. annexrail_wake gained the port G for it.
 
-| case (wake bench, both blocks extracted) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| handover, worst of 0 and 20 uA | 379 ns | 300 ns | 390 ns |
-| thin_firings, worst | 2 | 3 | 4 |
-| handover_offsets, worst pairing | 164 ns | 18 ns | 79 ns |
-| wake_offset_time, worst pairing | 0.524 us | 0.602 us | 0.517 us |
+The first assist was a 2/16 um NMOS with its gate on ON. It met every row at tt, ss_cold and ff_hot, but the
+crossing run at ss, -20 C and 1.98 V read a wake-up peak of 1.276 V (20 uA). Its current grows with the supply,
+and at 1.98 V it pulled the gate to 0.90 V during the last firing while the thin driver was still on, so the
+rail jumped from 1.170 to 1.274 V in 40 ns. Smaller NMOS sinks (1/16 and 1.5/16 um) lost the hand-over at
+ss_cold or at ss, 85 C, 1.62 V (21 and 52 ns), and a sink on the stop comparator's mirror node was too weak (six to
+eight firings). A sink of 18 uA from the IB mirror left handover_offsets at -0.20 ns at ss_cold.
 
-A sink of a quarter of that (0.5/16 um) left handover at 21 ns at ss_cold, and one of half (1/16 um) at 21 ns
-at ss_cold with 20 uA, so the size is the smallest of the three that met every row.
+## handover_offsets
+
+handover_offsets stays open. In the pairing with the amplifier at -7.5 mV and the comparator at +4.5 mV, the
+amplifier's target (about 1.185 V) is only some 3 mV above the stop (about 1.182 V), so the driver keeps firing on
+the rail's ripple until THIN_EN falls. The row reads within a nanosecond of zero in the CI run; the README's
+table has its figure. Ending the thin drive on the pass current rather than on the rail's level would remove
+the case, and is left for a later revision.
 
 ## Attempts before the assist
 
