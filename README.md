@@ -24,48 +24,61 @@ a SystemVerilog sequencer runs the modes.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/annexrail.toml`, the run that `make test` and CI make, on the
-schematic netlists (no block is extracted yet). The worst value over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
--20 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low) is given with where it occurred.
+Every figure below comes from `signoff run signoff/annexrail.toml`, the run that `make test` and CI make. The
+amplifier (annexrail_ea) and the divider (annexrail_div) are simulated from their extracted layouts (capacitance
+only) in every bench that includes them; the other blocks are schematic netlists. The Source column says which
+applies to each row: "extracted" where the bench holds both drawn cells, "amplifier extracted" where it holds only
+the amplifier, "schematic" where it holds neither. The worst value over the corners tt (1.8 V, 27 C), ss_cold
+(1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low) is given with where it occurred.
 
-| Row | Limit | Worst (schematic) | Where | Status |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_tt, \|VOUT - 1.2 V\| after power-up, wake and 1 mA | at most 24 mV | 0.87 mV | tt | extracted | met |
+| function_all, the same at every corner | at most 24 mV | 1.21 mV | ff_hot | extracted | met |
+| vout_1ma, output at 1 mA, 3 sigma of 30 mismatch samples | 1.176 to 1.224 V | 1.1865 to 1.2133 V | ss_cold | extracted | met |
+| vout_1ma_12mv (stretch) | 1.188 to 1.212 V | 1.1865 V | ss_cold | extracted | missed |
+| ea_offset, amplifier offset sigma | at most 2.5 mV | 2.18 mV | tt | extracted | met |
+| phase_margin at 0.1 and 2 mA | at least 45 deg | 56.2 deg | ss_cold, 2 mA | extracted | met |
+| undershoot, 0.1 to 2 mA in 1 us | at most 150 mV | 42.7 mV | ff_hot | extracted | met |
+| psrr_10k at 1 mA | at least 40 dB | 47.2 dB | ff_hot | extracted | met |
+| wake_time from retention, 0 and 20 uA | at most 1 us | 0.605 us | ss_cold, 0 uA | extracted | met |
+| wake_overshoot | at most 1.26 V | 1.224 V | ff_hot, 0 uA | extracted | met |
+| wake_inrush | at most 15 mA | 2.11 mA | ff_hot, 20 uA | extracted | met |
+| iq, active | at most 110 uA | 74.7 uA | tt | extracted | met |
+| standby_current (stretch) | at most 1 uA | 4.51 uA | tt | extracted | missed |
+| retention, 0 and 20 uA | 0.8 to 1.0 V | 0.862 to 0.972 V | ss_cold, ff_hot | extracted | met |
+| cout_mim | at most 100 pF | 20.1 pF | tt | schematic | met |
+
+The project's configuration adds rows of its own, from the reviews of the plan and of the first landing
+(the design review):
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| ready_time, READY after the SLEEP edge, clock of 100 and 102 ns | at most 1 us | 0.918 us | ss_cold, 102 ns | extracted | met |
+| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 50.7 mV | ff_hot, 0 uA | extracted | met |
+| thin_offset, stop comparator offset sigma | at most 1.5 mV | 1.39 mV | tt | schematic | met |
+| wake_offset_time, offsets of 7.5 mV (amplifier) and 4.5 mV (stop) in each pairing of signs | at most 1 us | 0.876 us | ss_cold, 0 uA | extracted | met |
+| wake_offset_overshoot, the same runs | at most 1.26 V | 1.238 V | ff_hot, 0 uA | extracted | met |
+| ea_swing, lowest gate voltage with 60 dB of gain | at most 0.32 V | 0.456 V | ff_hot | amplifier extracted | missed, pending |
+| light_load_high, 0.5 to 5 us after READY | 1.176 to 1.224 V | 1.2072 to 1.2202 V | ff_hot, 0 uA | extracted | met |
+| light_load_low, the same window | 1.176 to 1.224 V | 1.1976 to 1.2064 V | ff_hot, 0 uA | extracted | met |
+| handover, last thin stop before THIN_EN falls | at least 100 ns | 287 ns | ss_cold, 0 uA | extracted | met |
+| handover_offsets, the same with 3-sigma offsets | above 0 ns | -0.12 ns | ff_hot, 20 uA, -7.5 and +4.5 mV | extracted | missed, pending |
+| entry_low, standby entry from 2 mA | at least 0.8 V | 0.861 V | ss_cold, 20 uA | extracted | met |
+| entry_high, the same runs | at most 1.26 V | 1.2587 V | ff_hot, 0 uA | extracted | met |
+| retention_mismatch, 3 sigma of 30 samples | 0.8 to 1.0 V | 0.827 to 0.996 V | ss_cold, ff_hot | extracted | met |
+
+The planted fault fault_miller_cap (the Miller capacitor typed with a tenth of its area) is caught by the
+phase_margin row. The drawn cells have configurations of their own, which both end in SIGNOFF PASS:
+
+| Cell | DRC (KLayout, Magic) | LVS | Area | Own row |
 |---|---|---|---|---|
-| function_tt, \|VOUT - 1.2 V\| after power-up, wake and 1 mA | at most 24 mV | 0.81 mV | tt | met |
-| function_all, the same at every corner | at most 24 mV | 1.47 mV | ff_hot | met |
-| vout_1ma, output at 1 mA, 3 sigma of 30 mismatch samples | 1.176 to 1.224 V | 1.1861 to 1.2122 V | ss_cold | met |
-| vout_1ma_12mv (stretch) | 1.188 to 1.212 V | 1.1861 V | ss_cold | missed |
-| ea_offset, amplifier offset sigma | at most 2.5 mV | 1.82 mV | tt | met |
-| phase_margin at 0.1 and 2 mA | at least 45 deg | 54.6 deg | ff_hot, 0.1 mA | met |
-| undershoot, 0.1 to 2 mA in 1 us | at most 150 mV | 45.1 mV | ff_hot | met |
-| psrr_10k at 1 mA | at least 40 dB | 47.2 dB | ff_hot | met |
-| wake_time from retention, 0 and 20 uA | at most 1 us | 0.656 us | ss_cold, 20 uA | met |
-| wake_overshoot | at most 1.26 V | 1.229 V | ff_hot, 20 uA | met |
-| wake_inrush | at most 15 mA | 2.63 mA | ff_hot, 20 uA | met |
-| iq, active | at most 110 uA | 67.2 uA | tt | met |
-| standby_current (stretch) | at most 1 uA | 4.96 uA | tt | missed |
-| retention, 0 and 20 uA | 0.8 to 1.0 V | 0.862 to 0.972 V | ss_cold, ff_hot | met |
-| cout_mim | at most 100 pF | 20.1 pF | tt | met |
+| annexrail_ea | 0, 0 | match | 5556 um2 | ea_gain at 1 kHz, worst 62.9 dB at ss_cold (at least 60 dB) |
+| annexrail_div | 0, 0 | match, and the layout fault fault_divider_layout_tap is caught | 8453 um2 | div_ratio, 3 sigma of 30 samples, worst 0.50095 at ff_hot (0.49875 to 0.50125) |
 
-The project's configuration adds rows of its own, from the later reviews of the plan and of the first landing:
-
-| Row | Limit | Worst (schematic) | Where | Status |
-|---|---|---|---|---|
-| ready_time, READY after the SLEEP edge, WAKE_CYCLES = 6, clock of 100 and 102 ns | at most 1 us | 0.918 us | ss_cold, 0 uA, 102 ns | met |
-| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 52.5 mV | ff_hot, 0 uA, 102 ns | met |
-| thin_offset, stop comparator offset sigma | at most 1.5 mV | 1.47 mV | tt | met |
-| wake_offset_time, offsets of 7.5 mV (amplifier) and 4.5 mV (stop) in each pairing of signs | at most 1 us | 0.834 us | ss_cold, 20 uA | met |
-| wake_offset_overshoot, the same runs | at most 1.26 V | 1.243 V | ff_hot, 0 uA | met |
-| entry_low, lowest VOUT after SLEEP rises in ACTIVE at 2 mA, load stopped in the drain, 0 and 20 uA | at least 0.8 V | 0.861 V | ss_cold, 20 uA | met |
-| entry_high, highest VOUT in the same runs | at most 1.26 V | 1.2602 V | ff_hot, 0 uA | missed |
-
-The figures of wake_time, ready_time, ready_undershoot, wake_offset_time, entry_low and entry_high come from
-`signoff sim signoff/annexrail.toml BENCH --corner C --schematic` at the three corners, which runs the same decks,
-after the sequencer gained its earlier PREP and its drain. entry_high is open in signoff/pending (see the note
-"Standby entry with the load still on").
-
-The rows of the real-number model, the sequencer's own bench and its flow are not built yet and stand in
-signoff/pending, with the layouts, the datasheet and the planted faults. The last line of the run is therefore
-SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
+The crossing corners are recorded in the crossings note. The rows of the real-number model, the sequencer's
+own bench and its flow are not built yet and stand in signoff/pending with the other open items, so the last line
+of the regulator's run is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
 
 ## Getting started
 
@@ -112,10 +125,11 @@ the pass device carries about 5 uA, less than the divider and bleed draw; in ACT
 overshoot. In PREP and WAKE the amplifier runs at three times its bias. The thin segment (80 units of the
 current-limit replica, 0.4 to 0.8 mA) charges the rail until FBW passes VREF, which happens at 1.173 V, below the
 amplifier's lowest target. The amplifier then pulls the gate below the preset and the rail rises past the stop, so
-the thin driver stops by itself before THIN_EN falls. While the thin driver fires, a weak sink in annexrail_wake
-also pulls the gate down, so the thick device takes over within two to four firings. The wake bench prints how
-long before THIN_EN the driver stopped (handover_ns, at least 300 ns at every corner) and how often it fired
-(thin_firings), from the CI run with the amplifier and divider extracted.
+the thin driver stops by itself before THIN_EN falls. While the thin driver fires, a 14 uA sink in annexrail_wake
+also pulls the gate down, so the thick device takes over within a few firings. The wake bench prints how long
+before THIN_EN the driver stopped (handover_ns, at least 287 ns at every corner and load in the CI run) and how
+often it fired (thin_firings). The active bleed of annexrail_pass (about 9 uA) is on with PASS_EN, so the rail
+can't creep up at light load while the gate sits on the preset ceiling.
 
 ### Entering standby
 
