@@ -43,7 +43,6 @@ XMNAN2 NAND EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XMI2P ON ONB VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI2N ON ONB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wiring
 * hand-over assist
 * While the thin driver fires, a 14 uA sink also pulls the pass gate down, so the thick device takes over the load
 * within a few firings instead of waiting for the amplifier's small error. The sink is a mirror of IB, because a
@@ -53,6 +52,7 @@ XMASSISTDIODE ASSISTBIAS ASSISTBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 XMASSIST G ON ASSIST VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMASSISTSINK ASSIST ASSISTBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* wiring
 CTG TG 0 20f
 CTAIL TAIL 0 5f
 CMIRROR MIRROR 0 3f
