@@ -211,11 +211,10 @@ def test_divider_lag_reads_negative(tmp_path):
 
 def test_divider_without_tap_fails(tmp_path):
     text = (CASES / "div_measures.sp").read_text()
-    broken = CASES / "div_measures_no_fbw.sp"
+    broken = tmp_path / "source" / "div_measures_no_fbw.sp"
+    broken.parent.mkdir()
     broken.write_text(text.replace("VFBW FBW 0", "VFBW FBX 0").replace("RFBW FBW 0", "RFBW FBX 0"))
-    try:
-        figures, output = run(broken.name, tmp_path)
-    finally:
-        broken.unlink()
+    figures, output = run(str(broken), tmp_path)
+    assert figures["div_ratio"] == pytest.approx(0.5, abs=1e-6)
     assert "stop_ratio" not in figures
     assert "stop_lead_mv" not in figures
