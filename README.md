@@ -14,7 +14,8 @@ a SystemVerilog sequencer runs the modes.
         └───────────────┘      │ thick PMOS, gate pull-up, ├──┐
             ▲                  │ gate preset clamp         │  │
             │      annexrail_cc (Cc + Rz, G to VOUT)        │  │
-            │      annexrail_wake (thin PMOS, stop at FBW) ─┤
+            │      annexrail_wake (thin PMOS, stop at FBW, ─┤
+            │        hand-over sink on G)                   │
             │      annexrail_clamp (retention follower) ────┼──► VOUT ─► SRAM load, 0.1 to 2 mA ∥ 200 pF
             │      annexrail_cout (20 pF MIM) ──────────────┘
         annexrail_div (FB, FBW, feed-forward MIM) ◄── VOUT
