@@ -1,0 +1,174 @@
+// Real-number model of the Annexrail rail for the sensor chip's simulations.
+// VOUT follows the mode that the controls select: the loop's level in ACTIVE,
+// the clamp's level in STANDBY and PREP, and in WAKE the thin segment's current
+// into the rail's capacitance up to the stop, after which the loop takes over.
+// Every parameter comes from a block simulation at one corner, read at time zero
+// from the file named by +model_params (one "name value" pair a line, SI units).
+
+`timescale 1ns / 1ps
+
+module annexrail_model #(
+    parameter real C_LOAD  = 200e-12,  // the SRAM bank's own capacitance
+    parameter real STEP_NS = 1.0
+) (
+    input  real  vin,
+    input  real  vref,
+    input  real  iload,
+    input  logic ea_en,
+    input  logic pass_en,
+    input  logic preset,
+    input  logic thin_en,
+    output real  vout
+);
+
+  // Block parameters
+  real beta;              // divider, FB over VOUT
+  real beta_stop;         // divider, FBW over VOUT
+  real r_divider;         // divider, VOUT over its current
+  real ea_offset;         // amplifier, FB - VREF with the gate at ea_gate_ref
+  real ea_gate_ref;
+  real ea_gain;           // amplifier, gate volts per FB volt
+  real ea_gm;             // amplifier, output current per input volt
+  real c_comp;            // compensation capacitor, gate to rail
+  real pass_k;            // pass device, I = pass_k * (VIN - G - pass_vt)^2
+  real pass_vt;
+  real pass_ron;          // pass device fully on
+  real i_bleed;           // active bleed, on with PASS_EN
+  real clamp_level;       // retention clamp with no load
+  real clamp_slope;       // retention clamp, volts per ampere of load
+  real thin_current;      // thin segment while it fires
+  real thin_stop_offset;  // stop comparator, FBW - VREF where it trips
+  real c_out;             // on-chip output capacitance
+
+  localparam int PARAMETER_COUNT = 17;
+
+  // Parameter file
+  initial begin : load_parameters
+    // Vectors rather than strings, because Icarus can't branch on a string.
+    logic [8*256-1:0] path;
+    logic [8*32-1:0]  name;
+    int               file;
+    int               found;
+    real              value;
+
+    if (!$value$plusargs("model_params=%s", path)) $fatal(1, "annexrail_model: no +model_params file");
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "annexrail_model: can't open %0s", path);
+
+    found = 0;
+    while ($fscanf(file, "%s %f\n", name, value) == 2) begin
+      found++;
+      case (name)
+        "beta":             beta = value;
+        "beta_stop":        beta_stop = value;
+        "r_divider":        r_divider = value;
+        "ea_offset":        ea_offset = value;
+        "ea_gate_ref":      ea_gate_ref = value;
+        "ea_gain":          ea_gain = value;
+        "ea_gm":            ea_gm = value;
+        "c_comp":           c_comp = value;
+        "pass_k":           pass_k = value;
+        "pass_vt":          pass_vt = value;
+        "pass_ron":         pass_ron = value;
+        "i_bleed":          i_bleed = value;
+        "clamp_level":      clamp_level = value;
+        "clamp_slope":      clamp_slope = value;
+        "thin_current":     thin_current = value;
+        "thin_stop_offset": thin_stop_offset = value;
+        "c_out":            c_out = value;
+        default: $fatal(1, "annexrail_model: unknown parameter %0s in %0s", name, path);
+      endcase
+    end
+    if (!$feof(file)) $fatal(1, "annexrail_model: unreadable line in %0s", path);
+    $fclose(file);
+    if (found != PARAMETER_COUNT)
+      $fatal(1, "annexrail_model: %0d parameters in %0s, %0d expected", found, path, PARAMETER_COUNT);
+  end
+
+  // Active level
+  // The pass device carries the load, the divider and the bleed. Its gate sits
+  // where the square law gives that current, and the amplifier's finite gain
+  // turns the gate's distance from ea_gate_ref into an error at FB.
+  function automatic real pass_current(input real load, input real rail);
+    return load + rail / r_divider + i_bleed;
+  endfunction
+
+  function automatic real gate_voltage(input real current, input real supply);
+    return supply - pass_vt - $sqrt(current / pass_k);
+  endfunction
+
+  function automatic real active_level(input real load, input real supply, input real reference);
+    real rail;
+    real current;
+    real regulated;
+    real dropout;
+
+    rail = reference / beta;
+    repeat (2) begin
+      current   = pass_current(load, rail);
+      regulated = (reference + ea_offset + (gate_voltage(current, supply) - ea_gate_ref) / ea_gain) / beta;
+      dropout   = supply - current * pass_ron;
+      rail      = (regulated < dropout) ? regulated : dropout;
+    end
+    return rail;
+  endfunction
+
+  // Standby level
+  function automatic real clamp_output(input real load);
+    return clamp_level - clamp_slope * load;
+  endfunction
+
+  // Wake-up
+  function automatic real stop_level(input real reference);
+    return (reference + thin_stop_offset) / beta_stop;
+  endfunction
+
+  // Time constants
+  // The loop crosses over at beta * ea_gm / (2 pi c_comp), the Miller capacitor
+  // setting the amplifier's pole, and settles as one pole at that frequency.
+  function automatic real c_total();
+    return c_out + C_LOAD;
+  endfunction
+
+  function automatic real loop_tau();
+    return c_comp / (beta * ea_gm);
+  endfunction
+
+  function automatic real clamp_tau();
+    return clamp_slope * c_total();
+  endfunction
+
+  function automatic real settle(input real from, input real target, input real tau, input real dt);
+    return target + (from - target) * $exp(-dt / tau);
+  endfunction
+
+  // Rail
+  real dt;
+  real rail_current;
+
+  initial vout = 0.0;
+
+  always #(STEP_NS) begin
+    dt = STEP_NS * 1e-9;
+
+    if (!pass_en) begin
+      vout = settle(vout, clamp_output(iload), clamp_tau(), dt);
+
+    end else if (thin_en && vout < stop_level(vref)) begin
+      rail_current = thin_current - iload - vout / r_divider - i_bleed;
+      vout = vout + rail_current * dt / c_total();
+
+    end else if (thin_en || (ea_en && !preset)) begin
+      vout = settle(vout, active_level(iload, vin, vref), loop_tau(), dt);
+
+    end else if (ea_en) begin
+      // PREP: the gate is preset near threshold and the clamp still holds the rail.
+      vout = settle(vout, clamp_output(iload), clamp_tau(), dt);
+
+    end else begin
+      // The sequencer never enables the pass device without the amplifier.
+      vout = vout - iload * dt / c_total();
+    end
+  end
+
+endmodule
