@@ -1,0 +1,133 @@
+"""Known answers of the real-number model and of the model bench's measurements."""
+import importlib.util
+import math
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+import extract  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_bench)
+
+
+# Model in ACTIVE
+
+def model_outputs(tmp_path, params, vin=1.8):
+    return model_bench.run_model(tmp_path, CASES / params, vin)
+
+
+def test_active_level_is_reference_and_offset_over_beta(tmp_path):
+    rows = model_outputs(tmp_path, "model_ideal.params")
+    assert len(rows) == 20
+    for load, vout in rows:
+        assert vout == pytest.approx((0.6 + 0.003) / 0.5, abs=1e-5), load
+
+
+def test_dropout_limits_heavy_load_only(tmp_path):
+    rows = model_outputs(tmp_path, "model_dropout.params", vin=1.3)
+    assert model_bench.at_load(rows, 0.1e-3) == pytest.approx(1.2, abs=1e-5)
+    current = 2e-3 + 0.8971 / 160e3 + 9e-6
+    assert model_bench.at_load(rows, 2e-3) == pytest.approx(1.3 - 200 * current, abs=1e-3)
+
+
+@pytest.mark.parametrize("params", ["model_missing.params", "model_garbled.params", "no_such.params"])
+def test_bad_parameter_file_fails(tmp_path, params):
+    with pytest.raises(extract.SimulationError):
+        model_outputs(tmp_path, params)
+
+
+# Comparison
+
+def test_largest_difference_known_answer_in_either_order():
+    loads = (0.1e-3, 2e-3)
+    transistors = [(0.1e-3, 1.2000), (2e-3, 1.1990)]
+    worst_first = [(0.1e-3, 1.2030), (2e-3, 1.1980)]
+    worst_last = [(0.1e-3, 1.2010), (2e-3, 1.1950)]
+    assert model_bench.largest_difference(worst_first, transistors, loads) == pytest.approx((3.0, 0.1e-3))
+    assert model_bench.largest_difference(worst_last, transistors, loads) == pytest.approx((4.0, 2e-3))
+    assert model_bench.largest_difference(transistors, worst_last, loads) == pytest.approx((4.0, 2e-3))
+
+
+def test_missing_load_fails():
+    with pytest.raises(extract.SimulationError):
+        model_bench.largest_difference([(0.1e-3, 1.2)], [(0.1e-3, 1.2), (2e-3, 1.2)], (0.1e-3, 2e-3))
+
+
+def test_model_output_garbled_or_failed():
+    with pytest.raises(extract.SimulationError):
+        model_bench.parse_model_output("load 1e-4 vout 1.2oops\n")
+    with pytest.raises(extract.SimulationError):
+        model_bench.parse_model_output("load 1e-4 vout 1.2\n", returncode=1)
+    assert model_bench.parse_model_output("load 1.0e-4 vout 1.25\n") == [(1e-4, 1.25)]
+
+
+# Parameter measurements
+
+def test_crossing_rising_and_falling():
+    rising = [(0.0, 0.0), (1.0, 1.0), (2.0, 3.0)]
+    assert extract.crossing(rising, 2.0) == pytest.approx(1.5)
+    falling = [(0.58, 5e-4), (0.59, 4e-4), (0.60, 1e-4)]
+    assert extract.crossing(falling, 2.5e-4) == pytest.approx(0.595)
+    with pytest.raises(extract.SimulationError):
+        extract.crossing(rising, 5.0)
+
+
+def test_square_law_recovers_k_and_vt():
+    k, vt = 0.03, 0.87
+    low, high = 0.95, 1.10
+    found = extract.square_law(low, k * (low - vt) ** 2, high, k * (high - vt) ** 2)
+    assert found == pytest.approx((k, vt), rel=1e-9)
+    with pytest.raises(extract.SimulationError):
+        extract.square_law(high, k * (high - vt) ** 2, low, k * (low - vt) ** 2)
+
+
+def test_figures_missing_or_repeated():
+    assert extract.figures("beta = 5.0e-01\nr_divider = 1.6e5\n", ("beta", "r_divider")) == \
+        {"beta": 0.5, "r_divider": 1.6e5}
+    with pytest.raises(extract.SimulationError):
+        extract.figures("beta = 5.0e-01\n", ("beta", "r_divider"))
+    with pytest.raises(extract.SimulationError):
+        extract.figures("beta = 0.5\nbeta = 0.6\n", ("beta",))
+
+
+def test_table_garbled_or_missing(tmp_path):
+    with pytest.raises(extract.SimulationError):
+        extract.read_table(CASES / "table_garbled.txt")
+    with pytest.raises(OSError):
+        extract.read_table(tmp_path / "absent.txt")
+
+
+def test_parameter_file_needs_every_parameter(tmp_path):
+    parameters = {name: 1.0 for name in extract.PARAMETERS}
+    extract.write_parameters(parameters, tmp_path / "full.params")
+    assert len((tmp_path / "full.params").read_text().splitlines()) == len(extract.PARAMETERS)
+    del parameters["c_out"]
+    with pytest.raises(extract.SimulationError):
+        extract.write_parameters(parameters, tmp_path / "short.params")
+
+
+def test_failing_deck_raises(tmp_path):
+    deck = tmp_path / "deck_error.sp"
+    deck.write_text((CASES / "deck_error.sp").read_text())
+    with pytest.raises(extract.SimulationError):
+        extract.simulate(deck)
+
+
+def test_loads_compared_set_no_parameter():
+    assert extract.LOAD_LOW not in model_bench.COMPARE_LOADS
+    assert extract.LOAD_REF not in model_bench.COMPARE_LOADS
+    assert all(not math.isclose(load, 1e-3) for load in model_bench.COMPARE_LOADS)
+
+
+def test_missing_vector_raises(tmp_path):
+    deck = tmp_path / "vector.sp"
+    deck.write_text("* missing vector\nV1 A 0 1\nR1 A 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    with pytest.raises(extract.SimulationError):
+        extract.simulate(deck)
