@@ -176,3 +176,20 @@ The cases below were seen in those runs (schematic) or worked out from them.
        drain returns to ACTIVE. The project overview gives the protocol (section "Entering standby").
      - rows entry_low and entry_high (standby_entry bench, every corner, 0 and 20 uA), worst 0.861 V (ss_cold,
        20 uA) and 1.2587 V (ff_hot, 0 uA); note "Standby entry with the load still on"
+   * - D9
+     - Once the divider is drawn, the benches simulate the extraction of its layout script, and the generator only
+       gives LVS its reference. The divider-row fault patched into the generator alone changes no figure, and
+       patched into the layout alone it breaks LVS, which is no catch of the model's row. The expected rail of
+       that fault was also worked out for the earlier string of 118 units.
+     - a planted fault that would miss
+     - One patch removes eight units from both the layout script and the generator, and the fault's build makes
+       both again, so LVS still matches. With 80 units and FB at unit 44 the rail is 0.6 V x 80 / 44 = 1.091 V.
+       The model bench read vout_1ma = 1.0902 V at tt with the patch (schematic blocks, divider extracted).
+     - fault_divider_row, aimed at model_vout; note "Divider row fault"
+   * - D10
+     - The sequencer's bench runs the real-number model. Parameters typed into that bench would not come from
+       block runs at the bench's corner.
+     - breaks the rule that the model's parameters come from block simulations
+     - The seq bench runs the model's block decks itself at tt before the logic benches, and shares no result
+       with the model bench.
+     - seq bench (rows seq_bench and seq_reset)
