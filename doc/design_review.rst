@@ -180,7 +180,7 @@ The cases below were seen in those runs (schematic) or worked out from them.
      - Once the divider is drawn, the benches simulate the extraction of its layout script, and the generator only
        gives LVS its reference. The divider-row fault patched into the generator alone changes no figure, and
        patched into the layout alone it breaks LVS, which is no catch of the model's row. The expected rail of
-       that fault was also worked out for the earlier string of 118 units.
+       that fault (1.119 V in R7) was worked out for the plan's string of 118 units.
      - a planted fault that would miss
      - One patch removes eight units from both the layout script and the generator, and the fault's build makes
        both again, so LVS still matches. With 80 units and FB at unit 44 the rail is 0.6 V x 80 / 44 = 1.091 V.
