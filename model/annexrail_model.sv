@@ -45,7 +45,7 @@ module annexrail_model #(
   // Parameter file
   initial begin : load_parameters
     // Vectors rather than strings, because Icarus can't branch on a string.
-    logic [8*256-1:0] path;
+    logic [8*1024-1:0] path;
     logic [8*32-1:0]  name;
     int               file;
     int               found;

@@ -124,8 +124,8 @@ module annexrail_seq #(
       ready   <= (state_next == ACTIVE);
 
       // The amplifier stays on while pass_en is still high, so it is released
-      // one cycle after the gate pull-up takes over. A wake-up during that
-      // cycle keeps it on without a gap.
+      // one cycle after the gate pull-up takes over. A wake-up that the first
+      // stage presents during that cycle keeps it on without a gap.
       ea_en   <= (state_next != STANDBY) || pass_en;
     end
   end

@@ -17,9 +17,9 @@ if [ ! -f "$1" ] || [ ! -r "$1" ]; then
 fi
 params="$(cd "$(dirname "$1")" && pwd)/$(basename "$1")"
 
-# The model reads the path into 256 characters, and a longer one would be cut short.
-if [ ${#params} -gt 256 ]; then
-  echo "run.sh: parameter file path longer than 256 characters: $params" >&2
+# The model reads the path into 1024 characters, and a longer one would be cut short.
+if [ ${#params} -gt 1024 ]; then
+  echo "run.sh: parameter file path longer than 1024 characters: $params" >&2
   exit 1
 fi
 

@@ -144,7 +144,9 @@ off. The exit protocol is:
    later.
 
 If SLEEP falls again during the drain, the sequencer goes straight back to ACTIVE and READY rises on the next edge,
-with no wake-up. As an example, the standby_entry bench starts from 2 mA in ACTIVE and ramps the load down to 20 uA
+with no wake-up. Like every SLEEP edge, the fall reaches the state register one edge later, so it must come before
+the drain's last cycle. A fall in that last cycle ends in STANDBY for one cycle and a fresh PREP and WAKE follow, and
+a fall in the cycle where EA_EN alone is still high drops EA_EN for one cycle before the wake-up. As an example, the standby_entry bench starts from 2 mA in ACTIVE and ramps the load down to 20 uA
 over the drain. At tt the rail rises to 1.245 V as the load stops, and the clamp brings it into the window
 3.8 us after SLEEP rose. With no load at all the rail falls through the clamp's 2 uA bleed alone and takes 28.4 to
 34.3 us to get below 1.0 V (t_window_us, CI run at the three corners, amplifier and divider extracted).
