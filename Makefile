@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/annexrail.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists sim test unit signoff crossings clean
+.PHONY: all netlists sim test unit signoff crossings flow clean
 
 all: rtl netlists
 
@@ -24,6 +24,10 @@ sim: rtl layout
 # crossing corners, outside CI; the figures go into doc/notes/crossings.md
 crossings: rtl layout
 	crossings/run.sh
+
+# sequencer through the stock ORFS flow on sky130hd, into build/flow
+flow:
+	flow/run.sh build/flow
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -95,7 +95,8 @@ make test    # sequencer build and lint, the drawn cells, every sign-off configu
 corner runs with `signoff sim signoff/annexrail.toml BENCH --corner tt` once `make rtl layout` has built the
 sequencer and the drawn cells. `make layout` draws annexrail_ea and annexrail_div from their Magic scripts into
 build/layout/, and `make plots` renders the PNGs under doc/ from them. `make crossings` runs the crossing corners
-(see the crossings note), which are not part of CI.
+(see the crossings note), which are not part of CI. `make flow` takes the sequencer through the
+stock OpenROAD flow installed at `$FLOW_HOME` into build/flow/, in about a minute.
 
 ## Operation
 
@@ -179,6 +180,7 @@ regulator through dac bridges and sky130_fd_sc_hd__buf_2 buffers supplied from V
 | netlist/ | cells and the top level |
 | benches/ | sign-off benches, with shared supplies and measurements in benches/include/ |
 | rtl/ | sequencer, d_cosim wrapper and its make rules |
+| flow/ | the sequencer's configuration, SDC and scripts for the stock ORFS flow on sky130hd, and its command bench |
 | signoff/ | configuration, the locked limits copy and the list of open items |
 | layout/ | Magic scripts of the drawn cells and their make rules |
 | crossings/ | the configuration and script of the crossing corners |
