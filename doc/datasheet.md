@@ -1,0 +1,206 @@
+# Annexrail datasheet
+
+Annexrail is a capless 1.2 V linear regulator for SKY130 that is also the power-gating header of an image sensor's
+SRAM line buffers. It runs from the chip's 1.62 to 1.98 V supply and holds its output within 2 % without trim, for
+loads of 0.1 to 2 mA in parallel with 200 pF. A thick-oxide pfet_g5v0d10v5 carries the active current. At wake-up a
+thin-oxide pfet_01v8 segment charges the rail with a limited current and hands over to the thick device, so the thin
+oxide is stressed only for the wake-ups (the dual-oxide header of "Impacts of gate-oxide breakdown on power-gated
+SRAM", section 5). In standby a native NMOS follower holds the rail at a retention level near 0.9 V. A SystemVerilog
+sequencer runs the modes from one SLEEP pin.
+
+## Where the figures come from
+
+Each figure names its source:
+
+| Source | Meaning |
+|---|---|
+| extracted | `signoff run signoff/annexrail.toml` with the amplifier (annexrail_ea) and the divider (annexrail_div) simulated from their extracted layouts (capacitance only) and the other blocks as schematic netlists |
+| schematic | the same run, on a bench that holds neither drawn cell |
+| cell | the drawn cell's own configuration, `signoff run signoff/annexrail_ea.toml` or `signoff/annexrail_div.toml`, fully extracted |
+| model | the real-number model with its parameters from the block decks of the model bench at that corner |
+| flow | the flow bench of the same run: the sequencer through the stock OpenROAD flow on sky130hd, timed at its slow and fast Liberty corners |
+
+All of them come from the CI run, `signoff run` on each configuration under signoff/ as `make test` makes it,
+on the design as committed with this datasheet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
+resistors and capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low). Typical is tt. Minimum and maximum are taken over the
+three corners and every load and condition of the row.
+
+## Pins
+
+The regulator (cell annexrail):
+
+| Pin | Direction | Description |
+|---|---|---|
+| VIN | supply | 1.62 to 1.98 V, also the sequencer's output buffers |
+| VSS | ground | |
+| VOUT | output | the SRAM rail, 1.2 V active, 0.8 to 1.0 V in standby; no external capacitor |
+| VREF | input | 0.6 V reference, which only drives gates (the benches feed it through 1 kohm) |
+| IBIAS | input | 10 uA bias current into the pin |
+| EA_EN, PASS_EN, PRESET, THIN_EN | input | controls from the sequencer, VIN levels |
+
+The sequencer (module annexrail_seq, clocked at 10 MHz):
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | 10 MHz clock |
+| rst_n | input | asynchronous reset, active low; all outputs low |
+| sleep | input | asynchronous; high requests standby, low requests ACTIVE |
+| wake_cycles[3:0] | input | wake length in clock cycles, read at the start of WAKE; values below 6 give 6 |
+| ea_en, pass_en, preset, thin_en | output | regulator controls |
+| ready | output | high in ACTIVE; the SRAM may draw its active current only while ready is high |
+
+## Modes
+
+| Mode | EA_EN | PASS_EN | PRESET | THIN_EN | READY | Rail |
+|---|---|---|---|---|---|---|
+| STANDBY | 0 | 0 | 0 | 0 | 0 | held by the retention clamp, 0.8 to 1.0 V, load at most 20 uA |
+| PREP | 1 | 1 | 1 | 0 | 0 | amplifier and stop comparator biased, pass gate preset |
+| WAKE | 1 | 1 | 1 | 1 | 0 | thin segment charges the rail to the stop at 1.173 V, the amplifier takes over |
+| ACTIVE | 1 | 1 | 0 | 0 | 1 | regulated at 1.200 V, 0.1 to 2 mA |
+| DRAIN | 1 | 1 | 0 | 0 | 0 | regulated while the load stops |
+
+All outputs low is the safe state, and it is where reset leaves the sequencer.
+
+### Wake-up timing
+
+SLEEP passes one synchronizer flop, and the state register is the second stage. PREP begins on the second rising
+clock edge after SLEEP falls, lasts one cycle, and WAKE lasts max(WAKE_CYCLES, 6) cycles. READY rises at the end of
+WAKE.
+
+| WAKE_CYCLES | WAKE length | READY after the SLEEP edge (10 MHz) |
+|---|---|---|
+| 0 to 6 | 6 cycles | 0.900 us at most, 0.918 us with a clock 2 % slow (extracted, wake_ready bench) |
+| 7 to 15 | WAKE_CYCLES cycles | 100 ns more for each cycle above 6 |
+
+The rail reaches 1.164 V and stays there within 0.605 us of the SLEEP edge, and peaks at 1.224 V at most
+(extracted, wake bench, 0 and 20 uA). The sequencer's own bench checks every WAKE_CYCLES from 0 to 15 against the model:
+THIN_EN lasts max(WAKE_CYCLES, 6) cycles after one cycle of PREP, and the model's rail is at least 1.164 V at READY
+and never above 1.26 V (seq bench, 0 failed checks, and 0 unknown outputs in the reset test).
+
+### Standby entry
+
+The clamp carries at most 20 uA, so the SRAM has to stop drawing before the pass device turns off.
+
+1. SLEEP rises. On the second rising clock edge the sequencer enters DRAIN and READY falls.
+2. The SRAM brings its draw down to the standby level within the drain, 10 cycles (1 us at 10 MHz).
+3. PASS_EN, PRESET and THIN_EN fall together, and EA_EN one cycle later.
+
+A SLEEP fall that reaches the state register during the drain returns to ACTIVE with no wake-up. From 2 mA with the
+load ramped to 20 uA over the drain, the rail stays between 0.861 and 1.259 V (extracted, standby_entry bench) and is back in the retention window
+3.8 to 3.9 us after SLEEP rose. With no standby load at all, the rail falls through the clamp's 2 uA bleed alone and
+takes 28.4 to 34.3 us to get below 1.0 V.
+
+## Electrical characteristics
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Output voltage | 1 mA, 30 mismatch samples, min and max at the mean -3 and +3 sigma | 1.1865 | 1.1999 | 1.2133 | V | extracted (dc_1ma) |
+| Output error, whole circuit | after power-up, retention, wake-up and 1 mA | | 0.87 | 1.21 | mV | extracted (func) |
+| Load regulation | 0.1 to 2 mA, no mismatch | 0.41 | 0.61 | 1.44 | mV | extracted (model bench, transistor sweep) |
+| Amplifier offset, sigma | 30 mismatch samples | | 2.18 | | mV | extracted (dc_1ma) |
+| Amplifier gain at 1 kHz | amplifier alone, 8 pF on its output for the pass gate | 62.9 | 64.0 | 64.1 | dB | cell (ea_gain) |
+| Divider ratio FB/VOUT | 30 mismatch samples, min and max at the mean -3 and +3 sigma | 0.49952 | 0.50021 | 0.50095 | | cell (div_ratio) |
+| Phase margin | 0.1 and 2 mA | 56.2 | 64.8 (2 mA), 81.7 (0.1 mA) | 107.7 | deg | extracted (loop) |
+| Undershoot | load step 0.1 to 2 mA in 1 us | 26.3 | 33.0 | 42.7 | mV | extracted (step) |
+| Supply rejection | 10 kHz, 1 mA | 47.2 | 47.4 | 47.4 | dB | extracted (psrr) |
+| Quiescent current | active, input less load | | 74.7 | | uA | extracted (iq, typical only) |
+| Standby current | input less load, 27 C | | 4.51 | | uA | extracted (iq, typical only) |
+| Retention level | standby, 0 and 20 uA | 0.862 | 0.866 (20 uA), 0.940 (0 uA) | 0.972 | V | extracted (retention) |
+| Retention level with mismatch | 30 samples, min and max at the mean -3 and +3 sigma | 0.827 | | 0.996 | V | extracted (retention) |
+| Wake-up time to 1.164 V | from the SLEEP edge, 0 and 20 uA | 0.463 | 0.495, 0.510 | 0.605 | us | extracted (wake) |
+| Wake-up peak | 0 and 20 uA | 1.211 | 1.214, 1.217 | 1.224 | V | extracted (wake) |
+| Wake-up input current peak | 0 and 20 uA | 1.24 | 1.79, 1.80 | 2.11 | mA | extracted (wake) |
+| Wake-up time with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 0.457 | | 0.876 | us | extracted (wake_offsets) |
+| Wake-up peak with offsets | the same runs | 1.192 | | 1.238 | V | extracted (wake_offsets) |
+| READY after the SLEEP edge | WAKE_CYCLES 6, clock 100 and 102 ns | 0.899 | 0.900, 0.918 | 0.918 | us | extracted (wake_ready) |
+| Rail fall at READY | load ramped to 2 mA in 1 us from READY | 8.6 | 24.0 to 29.0 | 50.7 | mV | extracted (wake_ready) |
+| Light-load rail after READY | 0.5 to 5 us after READY, 0 and 20 uA | 1.1976 | | 1.2202 | V | extracted (wake) |
+| Hand-over margin | last thin stop before THIN_EN falls | 287 | 386, 401 | 442 | ns | extracted (wake) |
+| Stop comparator offset, sigma | 30 mismatch samples | | 1.39 | | mV | schematic (thin_offset) |
+| Rail during standby entry | from 2 mA, load off over the drain | 0.861 | 0.865, 0.948 (low), 1.245, 1.255 (high) | 1.259 | V | extracted (standby_entry) |
+| On-chip output capacitance | MIM array | | 20.1 | | pF | schematic (cout) |
+| Model output at 1 mA | | 1.1988 | 1.1991 | 1.1991 | V | model |
+| Model against transistors | 0.1, 0.3, 0.7, 1.5 and 2 mA | 0.09 | 0.23 | 0.62 | mV | model (model bench) |
+| Sequencer setup slack | slow and fast corners, 5 % derate, 10 MHz | 77.1 | | | ns | flow |
+| Sequencer hold slack | the same | 0.119 | | | ns | flow |
+
+Quiescent and standby current, the amplifier's and the stop comparator's offsets and the output capacitance are
+stated at typical only, as the specification asks. The standby current is above the 1 uA that the specification
+sets as a stretch target; about 2.2 uA of it is the amplifier's keep-alive bias. The lowest pass-gate voltage at which
+the amplifier keeps 60 dB of gain is 0.37 to 0.46 V against a project target of 0.32 V (extracted, ea_swing), so
+where the heaviest load at the slow corner pulls the gate below that level, the loop has less than 60 dB of amplifier
+gain. The output and load regulation rows above hold all the same. In the worst pairing of
+offsets at ff_hot and 20 uA, the thin driver is still firing when THIN_EN falls (hand-over margin -0.12 ns). Both
+stand open in the project's list of open items.
+
+## Error budget
+
+The specification allows 24 mV of untrimmed error at 1 mA (1.176 to 1.224 V). The shares below are at the output.
+
+| Contribution | How it is obtained | At VOUT (3 sigma or worst) | Share of 24 mV |
+|---|---|---|---|
+| Amplifier offset | 3 x 2.18 mV (ea_offset, tt, 30 samples) x VOUT/FB of 2 | 13.1 mV | 54.5 % |
+| Divider matching | 3 sigma of FB/VOUT over its mean (div_ratio of the divider alone, 30 samples): 0.136 % of 1.2 V | 1.63 mV | 6.8 % |
+| Systematic error | mean of the 30 samples of vout_1ma less 1.200 V: tt -0.06 mV, ss_cold -0.11 mV, ff_hot -0.40 mV | 0.40 mV | 1.6 % |
+| Sum | random parts added as root of squares, systematic added in full | 13.6 mV | 56.6 % |
+| Measured | vout_1ma, 3 sigma about the mean: tt 12.9 mV, ss_cold 13.4 mV, ff_hot 12.6 mV; furthest from 1.200 V: 1.1865 V at ss_cold | 13.5 mV | 56.2 % |
+
+The amplifier's input pair takes more than half of the allowance, so it is where a trimmed or chopped version would
+start. The budget and the measured spread agree within 0.1 mV, so the mismatch of the other blocks adds little. The specification's stretch
+target of 12 mV (vout_1ma_12mv) is missed by 1.5 mV, see the note on the 12 mV attempt.
+
+## Area
+
+| Cell | Area | Source |
+|---|---|---|
+| annexrail_ea | 5556 um2 | drawn (layout/annexrail_ea.tcl) |
+| annexrail_div | 8453 um2 | drawn (layout/annexrail_div.tcl) |
+| annexrail_pass | 8980 um2 | estimate |
+| annexrail_cout | 17360 um2 | estimate |
+| annexrail_cc | 3700 um2 | estimate |
+| annexrail_wake | 2280 um2 | estimate |
+| annexrail_clamp | 1510 um2 | estimate |
+| annexrail_bias | 1350 um2 | estimate |
+| annexrail_seq | 3600 um2 (60 x 60 um die, 120 cells besides fill) | flow |
+| Total | about 52800 um2 | |
+
+The estimates come from doc/estimate_area.py. It adds up each cell's device footprints (a transistor's gate plus
+0.5 um of diffusion each side, a capacitor plate plus 0.5 um all round, a resistor body plus 1 um heads) and scales
+transistors by 4.60 and passives by 1.67, the two factors that turn the drawn amplifier's and divider's footprints
+into their drawn areas.
+
+## Curves
+
+![VOUT against load at the three corners, transistors and model](curve_load.png)
+
+![Wake-up from retention at tt with the controls](curve_wake.png)
+
+![Loop gain and phase at 0.1 and 2 mA, tt](curve_loop.png)
+
+![Supply rejection at 1 mA at the three corners](curve_psrr.png)
+
+The layouts of the two drawn cells:
+
+![annexrail_ea](annexrail_ea.png)
+
+![annexrail_div](annexrail_div.png)
+
+`make plots` redraws every figure: doc/plot_curves.py runs the model, wake, loop and psrr benches with `signoff sim`
+and plots their output, and doc/plot_layout.py renders the layouts.
+
+## Real-number model
+
+model/annexrail_model.sv gives VOUT as a real value from the load current, VIN, VREF and the four controls, for the
+sensor chip's own simulations. Its parameters are measured at one corner by model/extract.py, which runs block
+decks (divider, pass device, amplifier, its transconductance, the capacitors, the clamp and the thin segment) and
+writes a file that the model reads at time zero through `+model_params=FILE`:
+
+```
+SIGNOFF_HEADER=corner.spice SIGNOFF_NETLIST=cells.spice SIGNOFF_VDD=1.8 python3 model/extract.py run/ tt.params
+```
+
+In ACTIVE the model solves VOUT = (VREF + offset + (G - G_ref) / gain) / beta, with G the gate voltage at which the
+pass device carries the load, the divider and the bleed, and limits it by the pass device's dropout. In STANDBY and
+PREP the rail settles to the clamp's level less its slope times the load. In WAKE the thin segment's current charges
+the rail's capacitance up to the stop, and then the loop settles to its level with one pole at its crossover. The
+model's DC output agrees with the transistors within 0.62 mV at every corner (model bench), against the 5 mV that the specification allows.
