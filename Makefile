@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/annexrail.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists sim test unit signoff crossings flow clean
+.PHONY: all netlists sim test unit signoff crossings flow plots clean
 
 all: rtl netlists
 
@@ -28,6 +28,10 @@ crossings: rtl layout
 # sequencer through the stock ORFS flow on sky130hd, into build/flow
 flow:
 	flow/run.sh build/flow
+
+# datasheet curves from bench runs, and the drawn cells' layouts
+plots: rtl layout-plots
+	$(PYTHON) doc/plot_curves.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

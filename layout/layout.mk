@@ -12,4 +12,4 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
 	test -s $@ && test -s build/layout/$*.mag || { tail -20 build/layout/$*.log; exit 1; }
 
-plots: $(LAYOUTS) ; for cell in $(basename $(notdir $(LAYOUTS))); do $(or $(PYTHON_EXE),python3) doc/plot_layout.py $$cell || exit 1; done
+layout-plots: $(LAYOUTS) ; for cell in $(basename $(notdir $(LAYOUTS))); do $(or $(PYTHON_EXE),python3) doc/plot_layout.py $$cell || exit 1; done

@@ -69,22 +69,38 @@ The project's configuration adds rows of its own, from the reviews of the plan a
 | entry_high, the same runs | at most 1.26 V | 1.2587 V | ff_hot, 0 uA | extracted | met |
 | retention_mismatch, 3 sigma of 30 samples | 0.8 to 1.0 V | 0.827 to 0.996 V | ss_cold, ff_hot | extracted | met |
 
-The planted fault fault_miller_cap (the Miller capacitor typed with a tenth of its area) is caught by the
-phase_margin row. The drawn cells have configurations of their own, which both end in SIGNOFF PASS:
+The real-number model, the sequencer's own benches and its flow:
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| model_match, model against transistors at 0.1, 0.3, 0.7, 1.5 and 2 mA | at most 5 mV | 0.62 mV | ff_hot | model, parameters from block decks with the drawn cells extracted | met |
+| model_vout, model output at 1 mA | 1.176 to 1.224 V | 1.1988 V | ff_hot | model | met |
+| seq_bench, failed checks of the sequencer's bench around the model | 0 | 0 | tt | model and RTL (Icarus) | met |
+| seq_reset, outputs unknown after reset with X and Z inputs | 0 | 0 | tt | RTL (Icarus) | met |
+| flow_route, routing violations | 0 | 0 | slow and fast Liberty | flow | met |
+| flow_setup, worst setup slack, 5 % derate | at least 0 ns | 77.1 ns | slow and fast Liberty | flow | met |
+| flow_hold, worst hold slack, 5 % derate | at least 0 ns | 0.119 ns | slow and fast Liberty | flow | met |
+
+Four planted faults are caught: fault_miller_cap (the Miller capacitor typed with a tenth of its area) by
+phase_margin, fault_divider_row (eight units gone from the divider's top leg in the layout script and the
+generator together, so LVS still matches) by model_vout at 1.090 V, fault_rtl_thin_cycle (WAKE one cycle short) by
+seq_bench, and fault_divider_layout_tap (below) by LVS. The drawn cells have configurations of their own, which both end in SIGNOFF PASS:
 
 | Cell | DRC (KLayout, Magic) | LVS | Area | Own row |
 |---|---|---|---|---|
 | annexrail_ea | 0, 0 | match | 5556 um2 | ea_gain at 1 kHz, worst 62.9 dB at ss_cold (at least 60 dB) |
 | annexrail_div | 0, 0 | match, and the layout fault fault_divider_layout_tap is caught | 8453 um2 | div_ratio, 3 sigma of 30 samples, worst 0.50095 at ff_hot (0.49875 to 0.50125) |
 
-The crossing corners are recorded in the crossings note. The rows of the real-number model, the sequencer's
-own bench and its flow are not built yet and stand in signoff/pending with the other open items, so the last line
-of the regulator's run is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
+The crossing corners are recorded in the crossings note. Two project rows stay open in signoff/pending with their
+best figures and recorded attempts, ea_swing and handover_offsets, so the last line of the regulator's run is
+SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. The [datasheet](doc/datasheet.md) gives the
+characteristics as min, typical and max over the corners, the error budget, the area and the main curves.
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, ngspice 45 (with its vlnggen script), Verilator 5, Magic, Netgen,
-KLayout, the SKY130A kit under `$PDK_ROOT`, make, g++ and python3. On a fresh machine two commands do all the set-up:
+The project needs the sign-off command `signoff`, ngspice 45 (with its vlnggen script), Verilator 5, Icarus Verilog,
+Magic, Netgen, KLayout, the SKY130A kit under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and
+OpenROAD, make, g++ and python3. On a fresh machine two commands do all the set-up:
 
 ```
 make sim     # the whole circuit at typical: power-up, standby, wake through the sequencer, 1 mA
@@ -94,7 +110,7 @@ make test    # sequencer build and lint, the drawn cells, every sign-off configu
 `.ci/run` installs the Debian and Python packages that these use and then calls `make test`. A single bench at one
 corner runs with `signoff sim signoff/annexrail.toml BENCH --corner tt` once `make rtl layout` has built the
 sequencer and the drawn cells. `make layout` draws annexrail_ea and annexrail_div from their Magic scripts into
-build/layout/, and `make plots` renders the PNGs under doc/ from them. `make crossings` runs the crossing corners
+build/layout/, and `make plots` renders the PNGs under doc/ from them and from bench runs. `make crossings` runs the crossing corners
 (see the crossings note), which are not part of CI. `make flow` takes the sequencer through the
 stock OpenROAD flow installed at `$FLOW_HOME` into build/flow/, in about a minute.
 
@@ -181,10 +197,11 @@ regulator through dac bridges and sky130_fd_sc_hd__buf_2 buffers supplied from V
 |---|---|
 | netlist/ | cells and the top level |
 | benches/ | sign-off benches, with shared supplies and measurements in benches/include/ |
-| rtl/ | sequencer, d_cosim wrapper and its make rules |
+| rtl/ | sequencer, d_cosim wrapper and its make rules, and the sequencer's Icarus benches in rtl/tb/ |
 | flow/ | the sequencer's configuration, SDC and scripts for the stock ORFS flow on sky130hd, and its command bench |
 | signoff/ | configuration, the locked limits copy and the list of open items |
 | layout/ | Magic scripts of the drawn cells and their make rules |
 | crossings/ | the configuration and script of the crossing corners |
+| model/ | the real-number model, its block decks and parameter extraction, and its DC bench |
 | tests/ | the project's own tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table, design notes, and the scripts of the plots and the area estimate |
