@@ -2,7 +2,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: layout
+.PHONY: layout layout-plots
 layout: $(LAYOUTS)
 
 # Magic exits with 0 after a failed script, so the rule checks what it wrote.
