@@ -27,3 +27,4 @@ $(RTL_COSIM_LIB): $(RTL_COSIM_SOURCES) rtl/rtl.mk
 rtl-lint:
 	$(VERILATOR) --lint-only -Wall $(RTL_SEQ_SOURCES)
 	$(VERILATOR) --lint-only -Wall --top-module $(RTL_COSIM_TOP) $(RTL_COSIM_SOURCES)
+	$(VERILATOR) --lint-only -Wall --timing model/annexrail_model.sv
