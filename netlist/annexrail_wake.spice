@@ -26,6 +26,12 @@ XMINR CO VREF TAIL VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=48 nf=1 ad=13.92 as=13.
 XMLOADD MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMLOADO CO MIRROR VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* stop hysteresis, on while the driver is off
+* A 0.5 uA sink taken from the diode side lowers the falling trip by about 2.5 mV at FBW, so ripple on a rail
+* that settles just above the stop can't fire the driver again. The rising trip, which ends a firing, stays put.
+XMHYSTSINK HYST ASSISTBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=7 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/28 of ASSISTBIAS
+XMHYSTSWITCH MIRROR ONB HYST VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * second stage, the mirror load's W/L against half the tail current
 * It trips where the pair balances, so the stop does not move with the logic threshold;
 * a sixth of the load's area keeps CO light and the stop fast.
@@ -61,4 +67,5 @@ CCO2 CO2 0 3f
 CONB ONB 0 3f
 CON ON 0 5f
 CNAND NAND 0 1f
+CHYST HYST 0 1f
 .ends annexrail_wake
