@@ -130,9 +130,9 @@ The cases below were seen in those runs (schematic) or worked out from them.
      - A 14 uA sink in annexrail_wake, mirrored from its bias, pulls the pass gate down while the thin driver
        fires, so the thick device takes over within a few firings. Five attempts on the amplifier's side (more
        bleed, stronger boost, lower ceilings) are recorded; a lower ceiling breaks light load at ff_hot.
-     - rows handover (wake, at least 100 ns, met) and handover_offsets (wake_offsets, above 0, open within a
-       nanosecond of zero in one pairing of offsets); the wake decks print thin_firings; note "Hand-over at the
-       slow, cold corner"
+     - rows handover (wake, at least 100 ns, met) and handover_offsets (wake_offsets, above 0). The latter read
+       -0.12 ns in one pairing of offsets until the stop comparator got 2.5 mV of hysteresis, and is now met;
+       the wake decks print thin_firings; note "Hand-over at the slow, cold corner"
    * - D3
      - READY read 0.9998 us against the 1 us row, so a clock 2 % slow (102 ns) would read 1.0195 us. The bench
        hid it, because SLEEP fell at a fixed 2.003 us, which is the worst phase only for a 100 ns clock.

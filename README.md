@@ -177,7 +177,7 @@ over the drain. At tt the rail rises to 1.245 V as the load stops, and the clamp
 | annexrail_cc | G VOUT | 4 pF MIM in series with 16 kohm of res_high_po |
 | annexrail_div | VOUT FB FBW VSS EN | 88 res_high_po units of 2.85 x 15 um, FB at unit 44, FBW at unit 45, 1.1 pF feed-forward MIM, foot switch |
 | annexrail_pass | VIN VSS G VOUT PASS_EN IB | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp, 9 uA active bleed |
-| annexrail_wake | VIN VSS VOUT FBW VREF IB EN G | thin pfet_01v8 segment, current-limit replica, two-stage stop comparator, gate switches, hand-over sink on G |
+| annexrail_wake | VIN VSS VOUT FBW VREF IB EN G | thin pfet_01v8 segment, current-limit replica, two-stage stop comparator with 2.5 mV of hysteresis, gate switches, hand-over sink on G |
 | annexrail_clamp | VIN VSS VOUT IB | native NMOS follower, bias stack, 2 uA bleed |
 | annexrail_cout | VOUT VSS | four 5 pF MIM units |
 | annexrail (top) | VIN VSS VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN | the blocks above |
