@@ -42,8 +42,8 @@ the amplifier, "schematic" where it holds neither. The worst value over the corn
 | phase_margin at 0.1 and 2 mA | at least 45 deg | 56.2 deg | ss_cold, 2 mA | extracted | met |
 | undershoot, 0.1 to 2 mA in 1 us | at most 150 mV | 42.7 mV | ff_hot | extracted | met |
 | psrr_10k at 1 mA | at least 40 dB | 47.2 dB | ff_hot | extracted | met |
-| wake_time from retention, 0 and 20 uA | at most 1 us | 0.605 us | ss_cold, 0 uA | extracted | met |
-| wake_overshoot | at most 1.26 V | 1.224 V | ff_hot, 0 uA | extracted | met |
+| wake_time from retention, 0 and 20 uA | at most 1 us | 0.618 us | ss_cold, 0 uA | extracted | met |
+| wake_overshoot | at most 1.26 V | 1.223 V | ff_hot, 0 uA | extracted | met |
 | wake_inrush | at most 15 mA | 2.11 mA | ff_hot, 20 uA | extracted | met |
 | iq, active | at most 110 uA | 74.7 uA | tt | extracted | met |
 | standby_current (stretch) | at most 1 uA | 4.51 uA | tt | extracted | missed |
@@ -56,18 +56,18 @@ The project's configuration adds rows of its own, from the reviews of the plan a
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | ready_time, READY after the SLEEP edge, clock of 100 and 102 ns | at most 1 us | 0.918 us | ss_cold, 102 ns | extracted | met |
-| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 50.7 mV | ff_hot, 0 uA | extracted | met |
-| thin_offset, stop comparator offset sigma | at most 1.5 mV | 1.39 mV | tt | schematic | met |
-| wake_offset_time, offsets of 7.5 mV (amplifier) and 4.5 mV (stop) in each pairing of signs | at most 1 us | 0.876 us | ss_cold, 0 uA | extracted | met |
+| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 46.6 mV | ff_hot, 0 uA | extracted | met |
+| thin_offset, stop comparator offset sigma | at most 1.5 mV | 1.36 mV | tt | schematic | met |
+| wake_offset_time, offsets of 7.5 mV (amplifier) and 4.5 mV (stop) in each pairing of signs | at most 1 us | 0.907 us | ss_cold, 20 uA, -7.5 and -4.5 mV | extracted | met |
 | wake_offset_overshoot, the same runs | at most 1.26 V | 1.238 V | ff_hot, 0 uA | extracted | met |
 | ea_swing, lowest gate voltage with 60 dB of gain | at most 0.32 V | 0.456 V | ff_hot | amplifier extracted | missed, pending |
-| light_load_high, 0.5 to 5 us after READY | 1.176 to 1.224 V | 1.2072 to 1.2202 V | ff_hot, 0 uA | extracted | met |
-| light_load_low, the same window | 1.176 to 1.224 V | 1.1976 to 1.2064 V | ff_hot, 0 uA | extracted | met |
-| handover, last thin stop before THIN_EN falls | at least 100 ns | 287 ns | ss_cold, 0 uA | extracted | met |
-| handover_offsets, the same with 3-sigma offsets | above 0 ns | -0.12 ns | ff_hot, 20 uA, -7.5 and +4.5 mV | extracted | missed, pending |
+| light_load_high, 0.5 to 5 us after READY | 1.176 to 1.224 V | 1.2074 to 1.2201 V | ff_hot, 0 uA | extracted | met |
+| light_load_low, the same window | 1.176 to 1.224 V | 1.1979 to 1.2067 V | ss_cold, 0 uA | extracted | met |
+| handover, last thin stop before THIN_EN falls | at least 100 ns | 272 ns | ss_cold, 0 uA | extracted | met |
+| handover_offsets, the same with 3-sigma offsets | above 0 ns | 25.1 ns | ff_hot, 20 uA, -7.5 and +4.5 mV | extracted | met |
 | entry_low, standby entry from 2 mA | at least 0.8 V | 0.861 V | ss_cold, 20 uA | extracted | met |
 | entry_high, the same runs | at most 1.26 V | 1.2587 V | ff_hot, 0 uA | extracted | met |
-| retention_mismatch, 3 sigma of 30 samples | 0.8 to 1.0 V | 0.827 to 0.996 V | ss_cold, ff_hot | extracted | met |
+| retention_mismatch, 3 sigma of 30 samples | 0.8 to 1.0 V | 0.831 to 0.996 V | ss_cold, ff_hot | extracted | met |
 
 The real-number model, the sequencer's own benches and its flow:
 
@@ -91,9 +91,9 @@ seq_bench, and fault_divider_layout_tap (below) by LVS. The drawn cells have con
 | annexrail_ea | 0, 0 | match | 5556 um2 | ea_gain at 1 kHz, worst 62.9 dB at ss_cold (at least 60 dB) |
 | annexrail_div | 0, 0 | match, and the layout fault fault_divider_layout_tap is caught | 8453 um2 | div_ratio, 3 sigma of 30 samples, worst 0.50095 at ff_hot (0.49875 to 0.50125) |
 
-The crossing corners are recorded in the crossings note. Two project rows stay open in signoff/pending with their
-best figures and recorded attempts, ea_swing and handover_offsets, so the last line of the regulator's run is
-SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. The [datasheet](doc/datasheet.md) gives the
+The crossing corners are recorded in the crossings note (they were run before the stop comparator got its
+hysteresis). One project row, ea_swing, stays open in signoff/pending with its best figure and three recorded
+attempts, so the last line of the regulator's run is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. The [datasheet](doc/datasheet.md) gives the
 characteristics as min, typical and max over the corners, the error budget, the area and the main curves.
 
 ## Getting started
@@ -145,7 +145,7 @@ current-limit replica, 0.4 to 0.8 mA) charges the rail until FBW passes VREF, wh
 amplifier's lowest target. The amplifier then pulls the gate below the preset and the rail rises past the stop, so
 the thin driver stops by itself before THIN_EN falls. While the thin driver fires, a 14 uA sink in annexrail_wake
 also pulls the gate down, so the thick device takes over within a few firings. The wake bench prints how long
-before THIN_EN the driver stopped (handover_ns, at least 287 ns at every corner and load in the CI run) and how
+before THIN_EN the driver stopped (handover_ns, at least 272 ns at every corner and load in the CI run) and how
 often it fired (thin_firings). The active bleed of annexrail_pass (about 9 uA) is on with PASS_EN, so the rail
 can't creep up at light load while the gate sits on the preset ceiling.
 

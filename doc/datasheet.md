@@ -72,7 +72,7 @@ WAKE.
 | 0 to 6 | 6 cycles | 0.900 us at most, 0.918 us with a clock 2 % slow (extracted, wake_ready bench) |
 | 7 to 15 | WAKE_CYCLES cycles | 100 ns more for each cycle above 6 |
 
-The rail reaches 1.164 V and stays there within 0.605 us of the SLEEP edge, and peaks at 1.224 V at most
+The rail reaches 1.164 V and stays there within 0.618 us of the SLEEP edge, and peaks at 1.223 V at most
 (extracted, wake bench, 0 and 20 uA). The sequencer's own bench checks every WAKE_CYCLES from 0 to 15 against the model:
 THIN_EN lasts max(WAKE_CYCLES, 6) cycles after one cycle of PREP, and the model's rail is at least 1.164 V at READY
 and never above 1.26 V (seq bench, 0 failed checks, and 0 unknown outputs in the reset test).
@@ -106,17 +106,18 @@ takes 28.4 to 34.3 us to get below 1.0 V.
 | Quiescent current | active, input less load | | 74.7 | | uA | extracted (iq, typical only) |
 | Standby current | input less load, 27 C | | 4.51 | | uA | extracted (iq, typical only) |
 | Retention level | standby, 0 and 20 uA | 0.862 | 0.866 (20 uA), 0.940 (0 uA) | 0.972 | V | extracted (retention) |
-| Retention level with mismatch | 30 samples, min and max at the mean -3 and +3 sigma | 0.827 | | 0.996 | V | extracted (retention) |
-| Wake-up time to 1.164 V | from the SLEEP edge, 0 and 20 uA | 0.463 | 0.495, 0.510 | 0.605 | us | extracted (wake) |
-| Wake-up peak | 0 and 20 uA | 1.211 | 1.214, 1.217 | 1.224 | V | extracted (wake) |
-| Wake-up input current peak | 0 and 20 uA | 1.24 | 1.79, 1.80 | 2.11 | mA | extracted (wake) |
-| Wake-up time with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 0.457 | | 0.876 | us | extracted (wake_offsets) |
-| Wake-up peak with offsets | the same runs | 1.192 | | 1.238 | V | extracted (wake_offsets) |
+| Retention level with mismatch | 30 samples, min and max at the mean -3 and +3 sigma | 0.831 | | 0.996 | V | extracted (retention) |
+| Wake-up time to 1.164 V | from the SLEEP edge, 0 and 20 uA | 0.465 | 0.502, 0.522 | 0.618 | us | extracted (wake) |
+| Wake-up peak | 0 and 20 uA | 1.211 | 1.215, 1.215 | 1.223 | V | extracted (wake) |
+| Wake-up input current peak | 0 and 20 uA | 1.24 | 1.80, 1.80 | 2.11 | mA | extracted (wake) |
+| Wake-up time with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 0.418 | | 0.907 | us | extracted (wake_offsets) |
+| Wake-up peak with offsets | the same runs | 1.193 | | 1.238 | V | extracted (wake_offsets) |
 | READY after the SLEEP edge | WAKE_CYCLES 6, clock 100 and 102 ns | 0.899 | 0.900, 0.918 | 0.918 | us | extracted (wake_ready) |
-| Rail fall at READY | load ramped to 2 mA in 1 us from READY | 8.6 | 24.0 to 29.0 | 50.7 | mV | extracted (wake_ready) |
-| Light-load rail after READY | 0.5 to 5 us after READY, 0 and 20 uA | 1.1976 | | 1.2202 | V | extracted (wake) |
-| Hand-over margin | last thin stop before THIN_EN falls | 287 | 386, 401 | 442 | ns | extracted (wake) |
-| Stop comparator offset, sigma | 30 mismatch samples | | 1.39 | | mV | schematic (thin_offset) |
+| Rail fall at READY | load ramped to 2 mA in 1 us from READY | 7.6 | 20.5 to 24.5 | 46.6 | mV | extracted (wake_ready) |
+| Light-load rail after READY | 0.5 to 5 us after READY, 0 and 20 uA | 1.1979 | | 1.2201 | V | extracted (wake) |
+| Hand-over margin | last thin stop before THIN_EN falls | 272 | 371, 392 | 393 | ns | extracted (wake) |
+| Hand-over margin with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 25.1 | | 483 | ns | extracted (wake_offsets) |
+| Stop comparator offset, sigma | 30 mismatch samples | | 1.36 | | mV | schematic (thin_offset) |
 | Rail during standby entry | from 2 mA, load off over the drain | 0.861 | 0.865, 0.948 (low), 1.245, 1.255 (high) | 1.259 | V | extracted (standby_entry) |
 | On-chip output capacitance | MIM array | | 20.1 | | pF | schematic (cout) |
 | Model output at 1 mA | | 1.1988 | 1.1991 | 1.1991 | V | model |
@@ -126,12 +127,11 @@ takes 28.4 to 34.3 us to get below 1.0 V.
 
 Quiescent and standby current, the amplifier's and the stop comparator's offsets and the output capacitance are
 stated at typical only, as the specification asks. The standby current is above the 1 uA that the specification
-sets as a stretch target; about 2.2 uA of it is the amplifier's keep-alive bias. The lowest pass-gate voltage at which
+sets as a stretch target. The lowest pass-gate voltage at which
 the amplifier keeps 60 dB of gain is 0.37 to 0.46 V against a project target of 0.32 V (extracted, ea_swing), so
 where the heaviest load at the slow corner pulls the gate below that level, the loop has less than 60 dB of amplifier
-gain. The output and load regulation rows above hold all the same. In the worst pairing of
-offsets at ff_hot and 20 uA, the thin driver is still firing when THIN_EN falls (hand-over margin -0.12 ns). Both
-stand open in the project's list of open items.
+gain. The output and load regulation rows above hold all the same. The row stands open in the project's list of
+open items.
 
 ## Error budget
 
