@@ -20,30 +20,31 @@ layouts, as in CI. The runs are not part of CI.
 
 ## Figures
 
-Worst value of each row at each corner, as printed by the final run of `make crossings` (mismatch rows with 30
-samples, 3 sigma or sigma as in the row):
+Worst value of each row at each corner, as printed by `make crossings` on the design with the stop comparator's
+hysteresis (mismatch rows with 30 samples, 3 sigma or sigma as in the row):
 
 | row | limit | ss_cold_hv | ff_hot_lv | ss_hot_lv | ff_cold_hv | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|
 | ea_offset | at most 2.5 mV | 2.189 | 2.149 | 2.156 | 2.198 | 2.259 | 2.138 |
-| handover | at least 100 ns | 237.1 | 418.1 | 216.8 | 443.9 | 312.9 | 167.4 |
+| handover | at least 100 ns | 172 | 399.8 | 136.1 | 432 | 470.5 | 201.8 |
 | iq | at most 110 uA | 77.18 | 73.48 | 67.5 | 84.97 | 72.04 | 76.89 |
-| light_load_high | at least 1.176, at most 1.224 V | 1.212 | 1.219 | 1.222 | 1.219 | 1.208 | 1.222 |
+| light_load_high | at least 1.176, at most 1.224 V | 1.212 | 1.219 | 1.219 | 1.219 | 1.208 | 1.222 |
 | light_load_low | at least 1.176, at most 1.224 V | 1.2 | 1.206 | 1.199 | 1.201 | 1.197 | 1.209 |
 | phase_margin | at least 45 deg | 47.76 | 55.59 | 67.61 | 61.44 | 59.7 | 66.27 |
 | retention | at least 0.8, at most 1 V | 0.9488 | 0.9546 | 0.9565 | 0.8668 | 0.8616 | 0.9723 |
-| retention_mismatch | at least 0.8, at most 1 V | 0.9797 | 0.9779 | 0.985 | 0.8344 | 0.8267 | 0.9956 |
-| standby_current | at most 1 uA | 3.94 (missed) | 5.248 (missed) | 3.848 (missed) | 5.354 (missed) | 3.767 (missed) | 5.555 (missed) |
-| thin_offset | at most 1.5 mV | 1.398 | 1.424 | 1.382 | 1.371 | 1.434 | 1.368 |
+| retention_mismatch | at least 0.8, at most 1 V | 0.9803 | 0.9778 | 0.9855 | 0.8384 | 0.8308 | 0.9956 |
+| standby_current | at most 1 uA | 3.94 (missed) | 5.248 (missed) | 3.848 (missed) | 5.354 (missed) | 3.767 (missed) | 5.554 (missed) |
+| thin_offset | at most 1.5 mV | 1.379 | 1.355 | 1.354 | 1.349 | 1.416 | 1.294 |
 | vout_1ma | at least 1.176, at most 1.224 V | 1.213 | 1.187 | 1.187 | 1.213 | 1.186 | 1.187 |
 | vout_1ma_12mv | at least 1.188, at most 1.212 V | 1.213 (missed) | 1.187 (missed) | 1.187 (missed) | 1.213 (missed) | 1.186 (missed) | 1.187 (missed) |
-| wake_inrush | at most 15 mA | 2.158 | 1.341 | 0.9512 | 2.658 | 1.31 | 2.115 |
-| wake_overshoot | at most 1.26 V | 1.212 | 1.222 | 1.222 | 1.219 | 1.213 | 1.223 |
-| wake_time | at most 1 us | 0.6562 | 0.4773 | 0.6755 | 0.45 | 0.4206 | 0.7211 |
+| wake_inrush | at most 15 mA | 2.161 | 1.341 | 0.9511 | 2.66 | 1.312 | 2.115 |
+| wake_overshoot | at most 1.26 V | 1.212 | 1.221 | 1.219 | 1.219 | 1.213 | 1.224 |
+| wake_time | at most 1 us | 0.719 | 0.4947 | 0.7529 | 0.4604 | 0.4205 | 0.6953 |
 
 Every binding row and every project row holds at every crossing corner. The two stretch rows are missed as at
 the sign-off corners. The tightest cases are the phase margin at ss_cold_hv (47.8 degrees at 2 mA) and the
-hand-over at ff_passives_high (167 ns).
+hand-over at ss_hot_lv (136 ns). The stop hysteresis took the hand-over there from 217 ns to 136 ns, because the rail
+now sags further before the driver fires again.
 
 ## Cases that were mended
 
@@ -54,4 +55,4 @@ assist is now a mirror of the block's bias, and the bleed comes on with PASS_EN;
 the hand-over and light-load notes. The mended cases (wake at ss_cold_hv and ss_hot_lv, and
 light load at ff_hot_lv and ff_passives_high) are run by `make crossings` only. Keeping them as CI rows needs
 those corners in the sign-off configuration, which would run every row there and roughly double the CI time, so
-they stand in signoff/pending instead.
+they are a longer sweep outside CI, recorded here.
