@@ -43,8 +43,7 @@ hysteresis (mismatch rows with 30 samples, 3 sigma or sigma as in the row):
 
 Every binding row and every project row holds at every crossing corner. The two stretch rows are missed as at
 the sign-off corners. The tightest cases are the phase margin at ss_cold_hv (47.8 degrees at 2 mA) and the
-hand-over at ss_hot_lv (136 ns). The stop hysteresis took the hand-over there from 217 ns to 136 ns, because the rail
-now sags further before the driver fires again.
+hand-over at ss_hot_lv (136 ns, against 217 ns in the run before the hysteresis).
 
 ## Cases that were mended
 
