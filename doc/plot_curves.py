@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Draws the datasheet's curves from bench runs: load, wake-up, loop gain and supply rejection."""
 import argparse
+import importlib.util
 import pathlib
 import re
 import subprocess
@@ -9,7 +10,15 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/annexrail.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# The model bench's own readers of its output files
+sys.path.insert(0, str(ROOT / "model"))
+import extract  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_bench)
+NUMBER = extract.NUMBER
 
 try:
     import matplotlib
@@ -72,10 +81,6 @@ def read_columns(path, count):
     return scale, [[row[2 * index + 1] for row in rows] for index in range(count)]
 
 
-def two_columns(path):
-    return [tuple(float(field) for field in line.split()) for line in path.read_text().splitlines() if line.strip()]
-
-
 # Figures
 
 def figure(width=5.0, height=3.2):
@@ -96,9 +101,8 @@ def plot_load(folder):
     fig, axis = figure()
     for corner, colour in zip(CORNERS, ("tab:blue", "tab:green", "tab:red")):
         run = bench("model", corner, folder)[0]
-        transistors = two_columns(run / "regulator_sweep.txt")
-        model = [(float(load), float(vout)) for load, vout in
-                 re.findall(rf"(?m)^load ({NUMBER}) vout ({NUMBER})$", (run / "annexrail_model_dc.log").read_text())]
+        transistors = extract.read_table(run / "regulator_sweep.txt")
+        model = model_bench.parse_model_output((run / "annexrail_model_dc.log").read_text())
         axis.plot([load * 1e3 for load, _ in transistors], [vout for _, vout in transistors], color=colour,
                   label=f"{corner}, transistors")
         axis.plot([load * 1e3 for load, _ in model], [vout for _, vout in model], "o", color=colour, markersize=3,
@@ -173,7 +177,10 @@ def main():
     parser.add_argument("--runs", default=str(ROOT / "build" / "plots"), help="folder for the bench runs")
     arguments = parser.parse_args()
     folder = pathlib.Path(arguments.runs).resolve()
-    plot_load(folder)
+    try:
+        plot_load(folder)
+    except extract.SimulationError as error:
+        sys.exit(f"plot_curves: {error}")
     plot_wake(folder)
     plot_loop(folder)
     plot_psrr(folder)

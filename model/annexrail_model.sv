@@ -86,10 +86,11 @@ module annexrail_model #(
   end
 
   // Active level
-  // The pass device carries the load, the divider and the bleed. Its gate sits
-  // where the square law gives that current, and the amplifier's finite gain
-  // turns the gate's distance from ea_gate_ref into an error at FB.
-  function automatic real pass_current(input real load, input real rail);
+  // The rail's draw is the load, the divider and the bleed, and in ACTIVE the
+  // pass device carries it. Its gate sits where the square law gives that
+  // current, and the amplifier's finite gain turns the gate's distance from
+  // ea_gate_ref into an error at FB.
+  function automatic real rail_draw(input real load, input real rail);
     return load + rail / r_divider + i_bleed;
   endfunction
 
@@ -105,7 +106,7 @@ module annexrail_model #(
 
     rail = reference / beta;
     repeat (2) begin
-      current   = pass_current(load, rail);
+      current   = rail_draw(load, rail);
       regulated = (reference + ea_offset + (gate_voltage(current, supply) - ea_gate_ref) / ea_gain) / beta;
       dropout   = supply - current * pass_ron;
       rail      = (regulated < dropout) ? regulated : dropout;
@@ -155,7 +156,7 @@ module annexrail_model #(
       vout = settle(vout, clamp_output(iload), clamp_tau(), dt);
 
     end else if (thin_en && vout < stop_level(vref)) begin
-      rail_current = thin_current - iload - vout / r_divider - i_bleed;
+      rail_current = thin_current - rail_draw(iload, vout);
       vout = vout + rail_current * dt / c_total();
 
     end else if (thin_en || (ea_en && !preset)) begin

@@ -162,7 +162,7 @@ def extract(folder, header, netlist, vdd):
     # Thin segment: firing current, and the stop where it falls to half
     thin = run("thin.sp", ("thin_current",))
     result["thin_current"] = thin["thin_current"]
-    stop = [(fbw, current) for fbw, current in read_table(folder / "thin_stop.txt")]
+    stop = read_table(folder / "thin_stop.txt")
     result["thin_stop_offset"] = crossing(stop, thin["thin_current"] / 2) - REFERENCE
 
     return {name: result[name] for name in PARAMETERS}
