@@ -2,6 +2,7 @@
 // VOUT follows the mode that the controls select: the loop's level in ACTIVE,
 // the clamp's level in STANDBY and PREP, and in WAKE the thin segment's current
 // into the rail's capacitance up to the stop, after which the loop takes over.
+// The clamp only sources, so a rail above its level falls through what it draws.
 // Every parameter comes from a block simulation at one corner, read at time zero
 // from the file named by +model_params (one "name value" pair a line, SI units).
 
@@ -36,11 +37,12 @@ module annexrail_model #(
   real i_bleed;           // active bleed, on with PASS_EN
   real clamp_level;       // retention clamp with no load
   real clamp_slope;       // retention clamp, volts per ampere of load
+  real standby_draw;      // rail's draw in standby above the clamp's level
   real thin_current;      // thin segment while it fires
   real thin_stop_offset;  // stop comparator, FBW - VREF where it trips
   real c_out;             // on-chip output capacitance
 
-  localparam int PARAMETER_COUNT = 17;
+  localparam int PARAMETER_COUNT = 18;
 
   // Parameter file
   initial begin : load_parameters
@@ -73,6 +75,7 @@ module annexrail_model #(
         "i_bleed":          i_bleed = value;
         "clamp_level":      clamp_level = value;
         "clamp_slope":      clamp_slope = value;
+        "standby_draw":     standby_draw = value;
         "thin_current":     thin_current = value;
         "thin_stop_offset": thin_stop_offset = value;
         "c_out":            c_out = value;
@@ -119,6 +122,13 @@ module annexrail_model #(
     return clamp_level - clamp_slope * load;
   endfunction
 
+  // The divider runs with EA_EN and the active bleed with PASS_EN. In PREP the
+  // pass device's ceiling current (about 5 uA) is left out.
+  function automatic real clamped_draw(input real load, input real rail, input logic divider_on,
+                                       input logic bleed_on);
+    return load + standby_draw + (divider_on ? rail / r_divider : 0.0) + (bleed_on ? i_bleed : 0.0);
+  endfunction
+
   // Wake-up
   function automatic real stop_level(input real reference);
     return (reference + thin_stop_offset) / beta_stop;
@@ -139,13 +149,44 @@ module annexrail_model #(
     return clamp_slope * c_total();
   endfunction
 
+  // With PASS_EN low the pull-up holds the gate at VIN, so the Miller capacitor
+  // loads the rail too.
+  function automatic real c_standby();
+    return c_total() + c_comp;
+  endfunction
+
   function automatic real settle(input real from, input real target, input real tau, input real dt);
     return target + (from - target) * $exp(-dt / tau);
   endfunction
 
+  // Clamp
+  function automatic real clamp_step(input real from, input real load, input real draw, input real capacitance,
+                                     input real dt);
+    real level;
+    real fallen;
+
+    level = clamp_output(load);
+    if (from <= level) return settle(from, level, clamp_tau(), dt);
+    fallen = from - draw * dt / capacitance;
+    return (fallen > level) ? fallen : level;
+  endfunction
+
+  // Gate release
+  // The pull-up takes the gate to VIN within a few nanoseconds of PASS_EN's
+  // fall, and the step lifts the rail through the Miller capacitor (about
+  // 15 mV at 20 uA) before it starts to fall.
+  function automatic real release_step(input real load, input real rail, input real supply);
+    real gate;
+
+    gate = gate_voltage(rail_draw(load, rail), supply);
+    if (gate < 0.0) gate = 0.0;
+    return c_comp * (supply - gate) / c_standby();
+  endfunction
+
   // Rail
-  real dt;
-  real rail_current;
+  real  dt;
+  real  rail_current;
+  logic pass_was_on = 1'b0;
 
   initial vout = 0.0;
 
@@ -153,7 +194,8 @@ module annexrail_model #(
     dt = STEP_NS * 1e-9;
 
     if (!pass_en) begin
-      vout = settle(vout, clamp_output(iload), clamp_tau(), dt);
+      if (pass_was_on) vout = vout + release_step(iload, vout, vin);
+      vout = clamp_step(vout, iload, clamped_draw(iload, vout, ea_en, 1'b0), c_standby(), dt);
 
     end else if (thin_en && vout < stop_level(vref)) begin
       rail_current = thin_current - rail_draw(iload, vout);
@@ -164,12 +206,14 @@ module annexrail_model #(
 
     end else if (ea_en) begin
       // PREP: the gate is preset near threshold and the clamp still holds the rail.
-      vout = settle(vout, clamp_output(iload), clamp_tau(), dt);
+      vout = clamp_step(vout, iload, clamped_draw(iload, vout, 1'b1, 1'b1), c_total(), dt);
 
     end else begin
       // The sequencer never enables the pass device without the amplifier.
       vout = vout - iload * dt / c_total();
     end
+
+    pass_was_on = (pass_en === 1'b1);
   end
 
 endmodule

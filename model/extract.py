@@ -19,7 +19,7 @@ REFERENCE = 0.6
 
 PARAMETERS = (
     "beta", "beta_stop", "r_divider", "ea_offset", "ea_gate_ref", "ea_gain", "ea_gm", "c_comp",
-    "pass_k", "pass_vt", "pass_ron", "i_bleed", "clamp_level", "clamp_slope", "thin_current",
+    "pass_k", "pass_vt", "pass_ron", "i_bleed", "clamp_level", "clamp_slope", "standby_draw", "thin_current",
     "thin_stop_offset", "c_out",
 )
 
@@ -158,6 +158,9 @@ def extract(folder, header, netlist, vdd):
 
     result.update(run("capacitors.sp", ("c_comp", "c_out")))
     result.update(run("clamp.sp", ("clamp_level", "clamp_slope")))
+    result.update(run("standby_draw.sp", ("standby_draw",)))
+    if result["standby_draw"] <= 0:
+        raise SimulationError("the rail draws no current in standby")
 
     # Thin segment: firing current, and the stop where it falls to half
     thin = run("thin.sp", ("thin_current",))

@@ -25,6 +25,7 @@ MODEL_PARAMS = {
     "i_bleed": 9e-6,
     "clamp_level": 0.9,
     "clamp_slope": 800,
+    "standby_draw": 2e-6,
     "thin_current": 0.6e-3,
     "thin_stop_offset": 0.0,
     "c_out": 20e-12,
