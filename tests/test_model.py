@@ -131,3 +131,90 @@ def test_missing_vector_raises(tmp_path):
     deck.write_text("* missing vector\nV1 A 0 1\nR1 A 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
     with pytest.raises(extract.SimulationError):
         extract.simulate(deck)
+
+
+# Standby entry in the model
+
+def entry_rail(tmp_path, load, params="model_ideal.params", vin=1.8):
+    return model_bench.run_model_entry(tmp_path, CASES / params, vin, load)
+
+
+def expected_entry(load):
+    """Entry time of model_ideal.params by hand: gate step through c_comp, then load, bleed and divider."""
+    capacitance = 200e-12 + 20e-12 + 4e-12
+    rail = (0.6 + 0.003) / 0.5
+    gate = 1.8 - 0.87 - math.sqrt((load + rail / 160e3 + 9e-6) / 0.03)
+    rail += 4e-12 * (1.8 - gate) / capacitance
+    rail -= (load + 2e-6 + rail / 160e3) * 100e-9 / capacitance
+    return 100e-9 + (rail - 1.0) * capacitance / (load + 2e-6)
+
+
+def test_entry_falls_through_load_and_bleed(tmp_path):
+    rows = entry_rail(tmp_path, 20e-6)
+    assert model_bench.window_entry(rows, 0.0) == pytest.approx(expected_entry(20e-6), rel=0.01)
+    assert rows[-1][1] == pytest.approx(0.9 - 2000 * 20e-6, abs=1e-4)
+
+
+def test_clamp_only_sources(tmp_path):
+    rows = entry_rail(tmp_path, 0.0)
+    assert min(vout for _, vout in rows) > 1.1
+    with pytest.raises(extract.SimulationError):
+        model_bench.window_entry(rows, 0.0)
+
+
+def test_entry_bench_without_load_fails(tmp_path):
+    output, returncode = model_bench.run_bench(tmp_path, "annexrail_model_entry", model_bench.ENTRY_SOURCES,
+                                               [f"+model_params={CASES / 'model_ideal.params'}", "+vin=1.8"])
+    with pytest.raises(extract.SimulationError):
+        model_bench.parse_model_rail(output, returncode)
+
+
+def test_model_rail_garbled_or_failed():
+    assert model_bench.parse_model_rail("rail 0.0 1.2\nrail 5e-9 1.19\n") == [(0.0, 1.2), (5e-9, 1.19)]
+    with pytest.raises(extract.SimulationError):
+        model_bench.parse_model_rail("rail 0.0 1.2\nrail 5e-9 1.1x9\n")
+    with pytest.raises(extract.SimulationError):
+        model_bench.parse_model_rail("rail 0.0 1.2\nrail 5e-9 1.19\n", returncode=1)
+    with pytest.raises(extract.SimulationError):
+        model_bench.parse_model_rail("rail 0.0 1.2\n")
+
+
+# Window entry
+
+def ramp(start, level, slope, end, step=0.1e-6, stop=20e-6):
+    """A rail at LEVEL until START, then moving at SLOPE (V/s) until it reaches END."""
+    rows = []
+    for index in range(int(round(stop / step)) + 1):
+        time = index * step
+        vout = level + slope * max(time - start, 0.0)
+        rows.append((time, max(vout, end) if slope < 0 else min(vout, end)))
+    return rows
+
+
+def test_window_entry_falling_and_rising():
+    falling = ramp(1e-6, 1.2, -0.1e6, 0.85)
+    assert model_bench.window_entry(falling, 1e-6) == pytest.approx(2e-6, rel=1e-6)
+    rising = ramp(1e-6, 0.7, 0.05e6, 0.9)
+    assert model_bench.window_entry(rising, 1e-6) == pytest.approx(2e-6, rel=1e-6)
+
+
+def test_window_entry_takes_the_last_entry():
+    rows = [(0.0, 1.2), (1e-6, 0.95), (2e-6, 1.05), (3e-6, 0.95), (4e-6, 0.9)]
+    assert model_bench.window_entry(rows, 0.0) == pytest.approx(2.5e-6)
+    assert model_bench.window_entry(rows, 0.5e-6) == pytest.approx(2.0e-6)
+
+
+def test_window_entry_needs_the_rail_inside_at_the_end():
+    with pytest.raises(extract.SimulationError):
+        model_bench.window_entry(ramp(1e-6, 1.2, -0.1e6, 0.75), 1e-6)
+    with pytest.raises(extract.SimulationError):
+        model_bench.window_entry(ramp(1e-6, 1.2, -0.01e6, 0.85), 1e-6)
+    with pytest.raises(extract.SimulationError):
+        model_bench.window_entry(ramp(1e-6, 1.2, -0.1e6, 0.85), 30e-6)
+
+
+def test_entry_difference_known_answer_in_either_order():
+    assert model_bench.entry_difference_pct(2.0e-6, 2.5e-6) == pytest.approx(20.0)
+    assert model_bench.entry_difference_pct(2.5e-6, 2.0e-6) == pytest.approx(25.0)
+    with pytest.raises(extract.SimulationError):
+        model_bench.entry_difference_pct(2.0e-6, 0.0)
