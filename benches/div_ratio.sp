@@ -7,7 +7,7 @@
 VSUP VIN 0 {vdd}
 VRAIL RAILSRC 0 pwl(0 1.2 1u 1.2 1.5u 0.9 2.5u 0.9 2.6u 1.2 3u 1.2)
 RRAIL RAILSRC VOUT 10
-XDIV VOUT FB FBW 0 VIN annexrail_div
+XDIV VOUT FB FBW 0 VIN FBO annexrail_div
 
 * amplifier input on FB, stop comparator input on FBW
 CFB FB 0 300f

@@ -5,9 +5,9 @@
 .param vdd=1.8
 
 * amplifier with its bias, loaded by the pass gate and the Miller network; the rail held at 1.2 V
-XBIAS VIN 0 IBIAS VIN 0 IB_EA IB_WAKE IB_PRESET IB_CLAMP annexrail_bias
+XBIAS VIN 0 IBIAS VIN 0 OVER IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER annexrail_bias
 XEA VIN 0 VREF FB G IB_EA VIN annexrail_ea
-XPASS VIN 0 G VOUT VIN IB_PRESET annexrail_pass
+XPASS VIN 0 G VOUT VIN 0 IB_PRESET IB_EA 0 VREF IB_OVER OVER annexrail_pass
 XCC G VOUT annexrail_cc
 VOUT VOUT 0 1.2
 VIBWAKE IB_WAKE 0 0.6

@@ -4,7 +4,7 @@
 .param vdd=1.8
 
 * the bias block with PRESET high feeds IB_WAKE; THIN_EN high
-XBIAS VIN 0 IBIAS VIN VIN IB_EA IB_WAKE IB_PRESET IB_CLAMP annexrail_bias
+XBIAS VIN 0 IBIAS VIN VIN 0 IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER annexrail_bias
 XWAKE VIN 0 VOUT FBW VREF IB_WAKE VIN G annexrail_wake
 * the other bias outputs sink into their own diode loads in the top level; here into 0.6 V
 VIBEA IB_EA 0 0.6

@@ -4,9 +4,11 @@
 set units 88
 set fb_unit 44
 set fbw_unit 45
+set fbo_unit 43
 set unit_width 2.85
 set unit_length 15
-set cff_side 23
+set cff_side 30
+set cff_units 2
 set foot_width 10
 set foot_length 0.15
 
@@ -27,8 +29,8 @@ set via_size 0.3
 
 # channel below the array, one m2 bus a net
 set bus_width 0.4
-set bus_y {FB -1.3 T0 -2.1 VOUT -2.9 FBW -3.7 EN -4.5 VSS -5.3}
-set left_edge -31.0
+set bus_y {FB -1.3 T0 -2.1 VOUT -2.9 FBW -3.7 EN -4.5 VSS -5.3 FBO -6.1}
+set left_edge -78.0
 
 proc um {value} {
     return "[format %.3f $value]um"
@@ -80,7 +82,7 @@ proc opposite {side} {
 }
 
 proc draw {} {
-    global units fb_unit fbw_unit unit_width unit_length cff_side foot_width foot_length
+    global units fb_unit fbw_unit fbo_unit unit_width unit_length cff_side cff_units foot_width foot_length
     global pitch_x pitch_y pad_left pad_width pad_height
     global track_width via_size bus_width bus_y left_edge
 
@@ -94,6 +96,9 @@ proc draw {} {
     }
     if {$fbw_unit != $fb_unit + 1} {
         error "FBW must sit one unit above FB"
+    }
+    if {$fbo_unit != $fb_unit - 1} {
+        error "FBO must sit one unit below FB"
     }
 
     # Mirrored pairs of columns about the centre take one leg each, spread evenly, so that every row holds
@@ -190,17 +195,19 @@ proc draw {} {
         lappend reach($net) $x
     }
 
-    # FBW climbs to m3 on its head and comes down over row 0 into the channel
-    lassign [lindex $exits [expr {$fbw_unit - 1}]] row column side
-    set x [pad_x $column]
-    set y [line_y $row $side stack]
-    rect m2 [expr {$x - 0.8}] [expr {$y - 0.25}] [expr {$x + 0.8}] [expr {$y + 0.25}]
-    square v1 [expr {$x - 0.45}] $y $via_size
-    square v2 [expr {$x + 0.45}] $y $via_size
-    set bus [dict get $bus_y FBW]
-    rect m3 [expr {$x + 0.15}] [expr {$y + 0.25}] [expr {$x + 0.75}] [expr {$bus - 0.3}]
-    square v2 [expr {$x + 0.45}] $bus $via_size
-    lappend reach(FBW) [expr {$x + 0.45}]
+    # FBW and FBO climb to m3 on their heads and come down over row 0 into the channel
+    foreach {net unit} [list FBW $fbw_unit FBO $fbo_unit] {
+        lassign [lindex $exits [expr {$unit - 1}]] row column side
+        set x [pad_x $column]
+        set y [line_y $row $side stack]
+        rect m2 [expr {$x - 0.8}] [expr {$y - 0.25}] [expr {$x + 0.8}] [expr {$y + 0.25}]
+        square v1 [expr {$x - 0.45}] $y $via_size
+        square v2 [expr {$x + 0.45}] $y $via_size
+        set bus [dict get $bus_y $net]
+        rect m3 [expr {$x + 0.15}] [expr {$y + 0.25}] [expr {$x + 0.75}] [expr {$bus - 0.3}]
+        square v2 [expr {$x + 0.45}] $bus $via_size
+        lappend reach($net) [expr {$x + 0.45}]
+    }
 
     # foot switch at the left of the channel, source tied to its own ring
     set foot_x -5.0
@@ -224,23 +231,25 @@ proc draw {} {
     square v1 0 [dict get $bus_y VSS] $via_size
     lappend reach(VSS) 0
 
-    # feed-forward capacitor above the switch: bottom plate (m3) on FB, top plate (m4) on VOUT
-    set cap_x -28.0
-    set cap_y 14.5
-    place $cap_x $cap_y sky130_fd_pr__cap_mim_m3_1 feed_forward w $cff_side l $cff_side
-    set fb_x -20.0
-    square v2 $fb_x [dict get $bus_y FB] $via_size
-    rect m3 [expr {$fb_x - 0.3}] [expr {[dict get $bus_y FB] - 0.3}] [expr {$fb_x + 0.3}] [expr {$cap_y + 1.0}]
-    set vout_x -14.0
+    # feed-forward units left of the switch, each with its own stubs: bottom plate (m3) on FB, top plate (m4) on VOUT
+    set cap_y 8.0
     set vout_y [dict get $bus_y VOUT]
-    square v2 [expr {$vout_x - 0.35}] $vout_y $via_size
-    rect m3 [expr {$vout_x - 0.7}] [expr {$vout_y - 0.4}] [expr {$vout_x + 0.4}] [expr {$vout_y + 0.4}]
-    square v3 [expr {$vout_x + 0.05}] $vout_y 0.32
-    rect m4 [expr {$vout_x - 0.3}] [expr {$vout_y - 0.4}] [expr {$vout_x + 0.4}] [expr {$cap_y + 1.5}]
+    for {set unit 0} {$unit < $cff_units} {incr unit} {
+        set cap_x [expr {-8.0 - ($cff_units - $unit) * ($cff_side + 4.0)}]
+        place $cap_x $cap_y sky130_fd_pr__cap_mim_m3_1 feed_forward_$unit w $cff_side l $cff_side
+        set fb_x [expr {$cap_x + 8.0}]
+        square v2 $fb_x [dict get $bus_y FB] $via_size
+        rect m3 [expr {$fb_x - 0.3}] [expr {[dict get $bus_y FB] - 0.3}] [expr {$fb_x + 0.3}] [expr {$cap_y + 1.0}]
+        lappend reach(FB) $fb_x
+        set vout_x [expr {$cap_x + 14.0}]
+        square v2 [expr {$vout_x - 0.35}] $vout_y $via_size
+        rect m3 [expr {$vout_x - 0.7}] [expr {$vout_y - 0.4}] [expr {$vout_x + 0.4}] [expr {$vout_y + 0.4}]
+        square v3 [expr {$vout_x + 0.05}] $vout_y 0.32
+        rect m4 [expr {$vout_x - 0.3}] [expr {$vout_y - 0.4}] [expr {$vout_x + 0.4}] [expr {$cap_y + 1.5}]
+        lappend reach(VOUT) $vout_x
+    }
 
     # buses over every point that their net reaches, from the left edge for the ports
-    set reach(FB) [concat $reach(FB) $fb_x]
-    set reach(VOUT) [concat $reach(VOUT) $vout_x]
     foreach {net y} $bus_y {
         set near [expr {$net eq "T0" ? [tcl::mathfunc::min {*}$reach($net)] - 0.2 : $left_edge}]
         set far [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.2}]
@@ -249,7 +258,7 @@ proc draw {} {
 
     # ports on the buses at the left edge
     set index 1
-    foreach net {VOUT FB FBW VSS EN} {
+    foreach net {VOUT FB FBW VSS EN FBO} {
         set y [dict get $bus_y $net]
         label_port $net m2 $left_edge [expr {$y - $bus_width / 2.0}] [expr {$left_edge + 1.0}] [expr {$y + $bus_width / 2.0}] $index
         incr index

@@ -1,11 +1,11 @@
 * annexrail: top level of the regulator and header
 .subckt annexrail VIN VSS VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN
 
-XBIAS VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP annexrail_bias
+XBIAS VIN VSS IBIAS EA_EN PRESET OVER IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER annexrail_bias
 XEA VIN VSS VREF FB G IB_EA EA_EN annexrail_ea
 XCC G VOUT annexrail_cc
-XDIV VOUT FB FBW VSS EA_EN annexrail_div
-XPASS VIN VSS G VOUT PASS_EN IB_PRESET annexrail_pass
+XDIV VOUT FB FBW VSS EA_EN FBO annexrail_div
+XPASS VIN VSS G VOUT PASS_EN PRESET IB_PRESET IB_EA FBO VREF IB_OVER OVER annexrail_pass
 XWAKE VIN VSS VOUT FBW VREF IB_WAKE THIN_EN G annexrail_wake
 XCLAMP VIN VSS VOUT IB_CLAMP annexrail_clamp
 XCOUT VOUT VSS annexrail_cout

@@ -2,16 +2,17 @@
 * the amplifier's and the thin comparator's input offsets as sources in series with VREF.
 * VOS_EA > 0 raises the amplifier's target, VOS_THIN > 0 raises the thin stop; each moves
 * its own level by about twice the source at the rail. Keep the blocks and wires as in the top.
-.subckt annexrail_offsets VIN VSS VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN vos_ea=0 vos_thin=0
+.subckt annexrail_offsets VIN VSS VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN vos_ea=0 vos_thin=0 vos_over=0
 
 VOS_EA VREF_EA VREF {vos_ea}
 VOS_THIN VREF_THIN VREF {vos_thin}
+VOS_OVER VREF_OVER VREF {vos_over}
 
-XBIAS VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP annexrail_bias
+XBIAS VIN VSS IBIAS EA_EN PRESET OVER IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER annexrail_bias
 XEA VIN VSS VREF_EA FB G IB_EA EA_EN annexrail_ea
 XCC G VOUT annexrail_cc
-XDIV VOUT FB FBW VSS EA_EN annexrail_div
-XPASS VIN VSS G VOUT PASS_EN IB_PRESET annexrail_pass
+XDIV VOUT FB FBW VSS EA_EN FBO annexrail_div
+XPASS VIN VSS G VOUT PASS_EN PRESET IB_PRESET IB_EA FBO VREF_OVER IB_OVER OVER annexrail_pass
 XWAKE VIN VSS VOUT FBW VREF_THIN IB_WAKE THIN_EN G annexrail_wake
 XCLAMP VIN VSS VOUT IB_CLAMP annexrail_clamp
 XCOUT VOUT VSS annexrail_cout

@@ -7,7 +7,7 @@ RBIAS IBIAS 0 10meg
 XBIAS VIN 0 IBIAS 0 0 IB_EA IB_WAKE IB_PRESET IB_CLAMP annexrail_bias
 XCLAMP VIN 0 VOUT IB_CLAMP annexrail_clamp
 XPASS VIN 0 G VOUT 0 IB_PRESET annexrail_pass
-XDIV VOUT FB FBW 0 0 annexrail_div
+XDIV VOUT FB FBW 0 0 FBO annexrail_div
 ILOAD VOUT 0 0
 
 .control

@@ -1,7 +1,7 @@
 * Annexrail model parameters: divider taps and current at a 1.2 V rail
 VSUP VIN 0 {vdd}
 VRAIL VOUT 0 1.2
-XDIV VOUT FB FBW 0 VIN annexrail_div
+XDIV VOUT FB FBW 0 VIN FBO annexrail_div
 
 .control
 op
