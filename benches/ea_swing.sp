@@ -8,7 +8,7 @@
 XBIAS VIN 0 IBIAS VIN 0 OVER IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER annexrail_bias
 XEA VIN 0 VREF FB G IB_EA VIN annexrail_ea
 XPASS VIN 0 G VOUT VIN 0 IB_PRESET IB_EA 0 VREF IB_OVER OVER annexrail_pass
-XCC G VOUT annexrail_cc
+XCC G VOUT VOUT FB VREF VIN 0 VIN 0 annexrail_cc
 VOUT VOUT 0 1.2
 VIBWAKE IB_WAKE 0 0.6
 VIBCLAMP IB_CLAMP 0 0.6

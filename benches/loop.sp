@@ -8,7 +8,7 @@
 * the blocks of annexrail, joined as in its top level, with the loop opened between VOUT and the divider
 XBIAS VIN 0 IBIAS VIN 0 OVER IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER annexrail_bias
 XEA VIN 0 VREF FB G IB_EA VIN annexrail_ea
-XCC G VOUT annexrail_cc
+XCC G VOUT DIVTOP FB VREF VIN 0 VIN 0 annexrail_cc
 XDIV DIVTOP FB FBW 0 VIN FBO annexrail_div
 XPASS VIN 0 G VOUT VIN 0 IB_PRESET IB_EA FBO VREF IB_OVER OVER annexrail_pass
 XWAKE VIN 0 VOUT FBW VREF IB_WAKE 0 G annexrail_wake

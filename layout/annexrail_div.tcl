@@ -7,8 +7,7 @@ set fbw_unit 45
 set fbo_unit 43
 set unit_width 2.85
 set unit_length 15
-set cff_side 30
-set cff_units 2
+set cff_side 23
 set foot_width 10
 set foot_length 0.15
 
@@ -30,7 +29,7 @@ set via_size 0.3
 # channel below the array, one m2 bus a net
 set bus_width 0.4
 set bus_y {FB -1.3 T0 -2.1 VOUT -2.9 FBW -3.7 EN -4.5 VSS -5.3 FBO -6.1}
-set left_edge -78.0
+set left_edge -31.0
 
 proc um {value} {
     return "[format %.3f $value]um"
@@ -82,7 +81,7 @@ proc opposite {side} {
 }
 
 proc draw {} {
-    global units fb_unit fbw_unit fbo_unit unit_width unit_length cff_side cff_units foot_width foot_length
+    global units fb_unit fbw_unit fbo_unit unit_width unit_length cff_side foot_width foot_length
     global pitch_x pitch_y pad_left pad_width pad_height
     global track_width via_size bus_width bus_y left_edge
 
@@ -231,25 +230,23 @@ proc draw {} {
     square v1 0 [dict get $bus_y VSS] $via_size
     lappend reach(VSS) 0
 
-    # feed-forward units left of the switch, each with its own stubs: bottom plate (m3) on FB, top plate (m4) on VOUT
-    set cap_y 8.0
+    # feed-forward capacitor above the switch: bottom plate (m3) on FB, top plate (m4) on VOUT
+    set cap_x -28.0
+    set cap_y 14.5
+    place $cap_x $cap_y sky130_fd_pr__cap_mim_m3_1 feed_forward w $cff_side l $cff_side
+    set fb_x -20.0
+    square v2 $fb_x [dict get $bus_y FB] $via_size
+    rect m3 [expr {$fb_x - 0.3}] [expr {[dict get $bus_y FB] - 0.3}] [expr {$fb_x + 0.3}] [expr {$cap_y + 1.0}]
+    set vout_x -14.0
     set vout_y [dict get $bus_y VOUT]
-    for {set unit 0} {$unit < $cff_units} {incr unit} {
-        set cap_x [expr {-8.0 - ($cff_units - $unit) * ($cff_side + 4.0)}]
-        place $cap_x $cap_y sky130_fd_pr__cap_mim_m3_1 feed_forward_$unit w $cff_side l $cff_side
-        set fb_x [expr {$cap_x + 8.0}]
-        square v2 $fb_x [dict get $bus_y FB] $via_size
-        rect m3 [expr {$fb_x - 0.3}] [expr {[dict get $bus_y FB] - 0.3}] [expr {$fb_x + 0.3}] [expr {$cap_y + 1.0}]
-        lappend reach(FB) $fb_x
-        set vout_x [expr {$cap_x + 14.0}]
-        square v2 [expr {$vout_x - 0.35}] $vout_y $via_size
-        rect m3 [expr {$vout_x - 0.7}] [expr {$vout_y - 0.4}] [expr {$vout_x + 0.4}] [expr {$vout_y + 0.4}]
-        square v3 [expr {$vout_x + 0.05}] $vout_y 0.32
-        rect m4 [expr {$vout_x - 0.3}] [expr {$vout_y - 0.4}] [expr {$vout_x + 0.4}] [expr {$cap_y + 1.5}]
-        lappend reach(VOUT) $vout_x
-    }
+    square v2 [expr {$vout_x - 0.35}] $vout_y $via_size
+    rect m3 [expr {$vout_x - 0.7}] [expr {$vout_y - 0.4}] [expr {$vout_x + 0.4}] [expr {$vout_y + 0.4}]
+    square v3 [expr {$vout_x + 0.05}] $vout_y 0.32
+    rect m4 [expr {$vout_x - 0.3}] [expr {$vout_y - 0.4}] [expr {$vout_x + 0.4}] [expr {$cap_y + 1.5}]
 
     # buses over every point that their net reaches, from the left edge for the ports
+    set reach(FB) [concat $reach(FB) $fb_x]
+    set reach(VOUT) [concat $reach(VOUT) $vout_x]
     foreach {net y} $bus_y {
         set near [expr {$net eq "T0" ? [tcl::mathfunc::min {*}$reach($net)] - 0.2 : $left_edge}]
         set far [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.2}]

@@ -9,8 +9,7 @@ FBO_UNIT = 43
 WIDTH = 2.85
 LENGTH = 15
 DUMMIES = 2
-CFF_SIDE = 30
-CFF_UNITS = 2
+CFF_SIDE = 23
 FOOT_WIDTH = 10
 FOOT_LENGTH = 0.15
 
@@ -49,13 +48,11 @@ def main():
         lines.append(f"XRDT{dummy + 1} VSS VSS VSS {UNIT} l={LENGTH}")
     lines += [
         "",
-        "* feed-forward capacitor across the top leg, top plates on VOUT",
-        "* Its zero and pole sit near 0.4 and 0.8 MHz, where the light-load crossover lies, and give back the phase",
-        "* that the output pole takes there. Units of the largest size that the kit's generator draws.",
-    ]
-    for index in range(CFF_UNITS):
-        lines.append(f"XCFF{index + 1} VOUT FB sky130_fd_pr__cap_mim_m3_1 w={CFF_SIDE} l={CFF_SIDE}")
-    lines += [
+        "* feed-forward capacitor across the top leg, top plate on VOUT",
+        "* It cancels the pole of the amplifier's input capacitance on FB and sets how far FBW leads the rail during",
+        "* wake-up. The larger units and the drawn wiring load FB more than the first string did, so the side grew",
+        "* from 20 um to 23 um to keep the first string's lead.",
+        f"XCFF VOUT FB sky130_fd_pr__cap_mim_m3_1 w={CFF_SIDE} l={CFF_SIDE}",
         "",
         "* foot switch, about 60 ohm against 1.8 kohm a unit",
         f"XMFOOT T0 EN VSS VSS sky130_fd_pr__nfet_01v8 L={FOOT_LENGTH} W={FOOT_WIDTH} nf=1 "

@@ -10,7 +10,7 @@ VOS_OVER VREF_OVER VREF {vos_over}
 
 XBIAS VIN VSS IBIAS EA_EN PRESET OVER IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER annexrail_bias
 XEA VIN VSS VREF_EA FB G IB_EA EA_EN annexrail_ea
-XCC G VOUT annexrail_cc
+XCC G VOUT VOUT FB VREF VIN VSS PASS_EN PRESET annexrail_cc
 XDIV VOUT FB FBW VSS EA_EN FBO annexrail_div
 XPASS VIN VSS G VOUT PASS_EN PRESET IB_PRESET IB_EA FBO VREF_OVER IB_OVER OVER annexrail_pass
 XWAKE VIN VSS VOUT FBW VREF_THIN IB_WAKE THIN_EN G annexrail_wake

@@ -10,11 +10,11 @@ VREFSRC REFSRC 0 0.6
 RREF REFSRC VREF 1k
 IBIASSRC 0 IBIAS 10u
 RBIAS IBIAS 0 10meg
-XBIAS VIN 0 IBIAS VIN 0 IB_EA IB_WAKE IB_PRESET IB_CLAMP annexrail_bias
+XBIAS VIN 0 IBIAS VIN 0 OVER IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER annexrail_bias
 
 * amplifier with the pass device and its clamp on the gate, rail held at 1.2 V
 XEA VIN 0 VREF FB G IB_EA VIN annexrail_ea
-XPASS VIN 0 G VOUT VIN IB_PRESET annexrail_pass
+XPASS VIN 0 G VOUT VIN 0 IB_PRESET IB_EA 0 VREF IB_OVER OVER annexrail_pass
 VRAIL VOUT 0 1.2
 
 * gate servo, FB moves until the gate sits at TARGET

@@ -1,7 +1,7 @@
 * Annexrail model parameters: Miller capacitor and on-chip output capacitance
 * The reactance alone counts, so the Miller capacitor's zero resistor drops out.
 VPROBECC DRIVECC 0 dc 0 ac 1
-XCC DRIVECC 0 annexrail_cc
+XCC DRIVECC 0 0 0 0 0 0 0 0 annexrail_cc
 VPROBEOUT DRIVEOUT 0 dc 1.2 ac 1
 XCOUT DRIVEOUT 0 annexrail_cout
 

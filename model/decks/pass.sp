@@ -5,10 +5,11 @@ VSUP VIN 0 {vdd}
 * bias block for the gate clamp, active mode
 IBIASSRC 0 IBIAS 10u
 RBIAS IBIAS 0 10meg
-XBIAS VIN 0 IBIAS VIN 0 IB_EA IB_WAKE IB_PRESET IB_CLAMP annexrail_bias
+XBIAS VIN 0 IBIAS VIN 0 OVER IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER annexrail_bias
 
-XPASS VIN 0 G VOUT VIN IB_PRESET annexrail_pass
+XPASS VIN 0 G VOUT VIN 0 IB_PRESET IB_EA 0 VREF IB_OVER OVER annexrail_pass
 VGATE G 0 {vdd}
+VREFSRC VREF 0 0.6
 VRAIL VOUT 0 1.2
 
 .control

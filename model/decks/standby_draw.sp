@@ -6,10 +6,10 @@ IBIASSRC 0 IBIAS 10u
 RBIAS IBIAS 0 10meg
 
 * standby: amplifier, divider, thin segment and active bleed off, pass gate pulled to VIN
-XBIAS VIN 0 IBIAS 0 0 IB_EA IB_WAKE IB_PRESET IB_CLAMP annexrail_bias
+XBIAS VIN 0 IBIAS 0 0 OVER IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER annexrail_bias
 XCLAMP VIN 0 VOUT IB_CLAMP annexrail_clamp
-XPASS VIN 0 G VOUT 0 IB_PRESET annexrail_pass
-XDIV VOUT FB FBW 0 0 annexrail_div
+XPASS VIN 0 G VOUT 0 0 IB_PRESET IB_EA FBO VREF IB_OVER OVER annexrail_pass
+XDIV VOUT FB FBW 0 0 FBO annexrail_div
 XWAKE VIN 0 VOUT FBW VREF IB_WAKE 0 G annexrail_wake
 
 * Held at the active level the follower is off, so the rail only feeds the bleed and leakage.

@@ -5,7 +5,7 @@ IBIASSRC 0 IBIAS 10u
 RBIAS IBIAS 0 10meg
 
 * wake-up: bias in PREP and WAKE, thin segment enabled, rail held below the stop
-XBIAS VIN 0 IBIAS VIN VIN IB_EA IB_WAKE IB_PRESET IB_CLAMP annexrail_bias
+XBIAS VIN 0 IBIAS VIN VIN OVER IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER annexrail_bias
 XWAKE VIN 0 VOUT FBW VREF IB_WAKE VIN G annexrail_wake
 VREF VREF 0 0.6
 VRAIL VOUT 0 {rail}
