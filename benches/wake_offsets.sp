@@ -8,12 +8,12 @@
 .param tstop=8.5u
 * input offsets, set by a run: 3 sigma of the ea_offset row's bar (2.5 mV) and of the thin_offset
 * row's bar (1.5 mV), with both signs of each
-.param vos_ea=0 vos_thin=0 vos_over=0
+.param vos_ea=0 vos_thin=0
 
 * WAKE_CYCLES = 6, the floor N_MIN, so READY rises within 1 us of the SLEEP edge; a run may set the bits
 .param wc3=0 wc2=1 wc1=1 wc0=0
 .include include/wake_drive.spice
-XDUT VIN 0 VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN annexrail_offsets vos_ea={vos_ea} vos_thin={vos_thin} vos_over={vos_over}
+XDUT VIN 0 VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN annexrail_offsets vos_ea={vos_ea} vos_thin={vos_thin}
 
 * SRAM load in standby
 ILOAD VOUT 0 {iload}

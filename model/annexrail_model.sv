@@ -92,7 +92,8 @@ module annexrail_model #(
   // The rail's draw is the load, the divider and the bleed, and in ACTIVE the
   // pass device carries it. Its gate sits where the square law gives that
   // current, and the amplifier's finite gain turns the gate's distance from
-  // ea_gate_ref into an error at FB.
+  // ea_gate_ref into an error at FB. Its bias follows the pass current, so
+  // ea_gain is the slope of both effects together and may be negative.
   function automatic real rail_draw(input real load, input real rail);
     return load + rail / r_divider + i_bleed;
   endfunction

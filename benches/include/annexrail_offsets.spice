@@ -1,5 +1,5 @@
 * annexrail_offsets: the top level of netlist/annexrail.spice for the offset bench, with
-* the amplifier's and the thin comparator's input offsets as sources in series with VREF.
+* the amplifier's, the thin comparator's and the overshoot detector's input offsets as sources in series with VREF.
 * VOS_EA > 0 raises the amplifier's target, VOS_THIN > 0 raises the thin stop; each moves
 * its own level by about twice the source at the rail. Keep the blocks and wires as in the top.
 .subckt annexrail_offsets VIN VSS VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN vos_ea=0 vos_thin=0 vos_over=0
