@@ -14,11 +14,13 @@ XMEASW IB_EA EA_EN IEA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.
 XMEAB IEAB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 XMEABSW IB_EA BOOST IEAB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* boost gate: on at once through either follower (PRESET, or OVER from the overshoot detector), off over about 1 us as a 0.7 uA sink discharges CBOOST (1 pF)
+* boost gate: on at once through either follower (PRESET, or OVER from the overshoot detector), off over
+* about 3 us as a 0.2 uA sink discharges CBOOST (1 pF). The slow fade keeps the amplifier quick while the light-load
+* loop settles after READY or after a release.
 * A sudden drop of the amplifier's bias kicks the gate down and the rail up by some 25 mV at the end of WAKE.
 XMBOOSTF VIN PRESET BOOST VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBOOSTO VIN OVER BOOST VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBOOSTREL BOOST IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/15 of IBIAS
+XMBOOSTREL BOOST IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/50 of IBIAS
 XCBOOST BOOST VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * overshoot detector mirror, 1:5, on with EA_EN
