@@ -74,17 +74,14 @@ module annexrail_seq_tb;
     else iload = ACTIVE_LOAD;
   end
 
-  // Sequencer parameters
-  int n_min;
-  int n_drain;
-
-  initial begin
-    n_min   = dut.N_MIN;
-    n_drain = dut.N_DRAIN;
-  end
+  // Sequence lengths of the plan
+  // These are the bench's own figures, never read from the sequencer, so that a
+  // sequencer built with other lengths fails here.
+  localparam int N_MIN   = 6;
+  localparam int N_DRAIN = 10;
 
   function automatic int wake_length();
-    return (wake_cycles > n_min) ? int'(wake_cycles) : n_min;
+    return (wake_cycles > N_MIN) ? int'(wake_cycles) : N_MIN;
   endfunction
 
   // Failure log
@@ -181,17 +178,17 @@ module annexrail_seq_tb;
 
     if (previous === WAKE && controls === ACTIVE && run_length != wake_length())
       fail($sformatf("READY after %0d WAKE cycles, %0d expected (WAKE_CYCLES %0d, N_MIN %0d)",
-                     run_length, wake_length(), wake_cycles, n_min));
-    if (previous === DRAIN && controls === EA_TAIL && run_length != n_drain)
-      fail($sformatf("PASS_EN fell after %0d DRAIN cycles, %0d expected", run_length, n_drain));
+                     run_length, wake_length(), wake_cycles, N_MIN));
+    if (previous === DRAIN && controls === EA_TAIL && run_length != N_DRAIN)
+      fail($sformatf("PASS_EN fell after %0d DRAIN cycles, %0d expected", run_length, N_DRAIN));
 
     if (controls === previous) run_length++;
     else run_length = 1;
 
     if (controls === WAKE && run_length == wake_length() + 1)
       fail($sformatf("WAKE longer than %0d cycles (WAKE_CYCLES %0d)", wake_length(), wake_cycles));
-    if (controls === DRAIN && run_length == n_drain + 1)
-      fail($sformatf("DRAIN longer than %0d cycles", n_drain));
+    if (controls === DRAIN && run_length == N_DRAIN + 1)
+      fail($sformatf("DRAIN longer than %0d cycles", N_DRAIN));
 
     previous = controls;
   endtask
@@ -272,7 +269,7 @@ module annexrail_seq_tb;
   task automatic enter_standby(input real offset, input string what);
     move_sleep(1'b1, offset);
     expect_now(ACTIVE, {what, ", edge that sees SLEEP rise"});
-    expect_next(DRAIN, n_drain, {what, ", drain"});
+    expect_next(DRAIN, N_DRAIN, {what, ", drain"});
     expect_next(EA_TAIL, 1, {what, ", PASS_EN fall"});
     expect_next(STANDBY, 1, {what, ", EA_EN fall"});
   endtask
@@ -325,7 +322,7 @@ module annexrail_seq_tb;
     for (int cycle = 1; cycle <= drain_samples; cycle++) expect_next(DRAIN, 1, what);
 
     move_sleep(1'b0, offset);
-    if (seen <= n_drain) begin
+    if (seen <= N_DRAIN) begin
       expect_now(DRAIN, {what, ", cycle that sees SLEEP"});
       expect_next(ACTIVE, 1, {what, ", READY back"});
     end else begin
@@ -375,7 +372,7 @@ module annexrail_seq_tb;
     standby_load = 10e-6;
     wake_up(30.0, "wake-up before the drain returns");
     hold(ACTIVE, 12, "ACTIVE");
-    for (int seen = 1; seen <= n_drain + 1; seen++) begin
+    for (int seen = 1; seen <= N_DRAIN + 1; seen++) begin
       return_from_drain(seen, -30.0, $sformatf("wake request seen in drain cycle %0d", seen));
       hold(ACTIVE, 12, "ACTIVE");
     end
@@ -441,9 +438,9 @@ module annexrail_seq_tb;
 
     wake_up(30.0, "wake-up before the last drain cycle");
     hold(ACTIVE, 12, "ACTIVE");
-    return_from_drain(n_drain, -0.003, "SLEEP falls 3 ps before the edge into the last drain cycle");
+    return_from_drain(N_DRAIN, -0.003, "SLEEP falls 3 ps before the edge into the last drain cycle");
     hold(ACTIVE, 12, "ACTIVE");
-    return_from_drain(n_drain + 1, 0.003, "SLEEP falls 3 ps after the edge into the last drain cycle");
+    return_from_drain(N_DRAIN + 1, 0.003, "SLEEP falls 3 ps after the edge into the last drain cycle");
     hold(ACTIVE, 12, "ACTIVE");
     enter_standby(60.0, "final standby entry");
     hold(STANDBY, 20, "STANDBY");
