@@ -1,11 +1,13 @@
-"""Sequencer benches in Icarus through rtl/tb/run.sh, on the clean RTL and on the planted fault."""
+"""Sequencer benches in Icarus through rtl/tb/run.sh, on the clean RTL and on the planted faults."""
 import pathlib
 import re
 import shutil
 import subprocess
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FAULT = ROOT / "tests" / "faults" / "rtl_thin_cycle.patch"
+FAULTS = ROOT / "tests" / "faults"
 
 # Plausible block values, taken from the README where it gives them (divider
 # taps at units 44 and 45 of 88, 325 ohm/sq, 4 pF Miller capacitor, 20 pF of
@@ -51,10 +53,11 @@ def test_clean_rtl_passes(tmp_path):
     assert figures == {"failures": 0, "unknown_outputs": 0}, done.stdout + done.stderr
 
 
-def test_thin_cycle_fault_is_caught(tmp_path):
+@pytest.mark.parametrize("fault", ["rtl_thin_cycle.patch", "rtl_n_min.patch"])
+def test_rtl_fault_is_caught(tmp_path, fault):
     copy = tmp_path / "project"
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
-    subprocess.run(["patch", "-p1", "--batch", "-i", str(FAULT)], cwd=copy, check=True, capture_output=True)
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(FAULTS / fault)], cwd=copy, check=True, capture_output=True)
 
     done, figures = run_benches(copy, write_params(tmp_path / "model.params"), tmp_path / "out")
     assert done.returncode == 0, done.stderr
