@@ -19,7 +19,7 @@ XDUT VIN 0 VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN annexrail_offsets vos_ea
 ILOAD VOUT 0 {iload}
 CLOAD VOUT 0 200p
 
-.save v(vout) v(xdut.g) v(thin_en) v(xdut.xwake.on) v(firings) i(vsup)
+.save v(vout) v(lowafter) v(xdut.g) v(thin_en) v(xdut.xwake.on) v(firings) i(vsup)
 .tran 1n {tstop}
 .include include/wake_measures.spice
 .include include/handover_measures.spice

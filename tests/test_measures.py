@@ -41,8 +41,34 @@ def test_wake_peak_in_either_order(tmp_path):
     assert figures["vout_peak"] == pytest.approx(1.25, abs=1e-4)
 
 
+def test_wake_rail_that_stays_above_after_its_last_crossing(tmp_path):
+    figures, _ = run("wake_measures.sp", tmp_path, {"vsag_first": 1.17, "vsag_second": 1.18})
+    assert figures["t_wake_us"] == pytest.approx(0.52, abs=0.002)
+    assert 1.164 <= figures["vout_low_after"] < 1.1645
+
+
+@pytest.mark.parametrize("vsag_first, vsag_second", [(1.15, 1.14), (1.14, 1.155)])
+def test_wake_rail_that_sags_after_its_last_crossing_fails(tmp_path, vsag_first, vsag_second):
+    figures, _ = run("wake_measures.sp", tmp_path, {"vsag_first": vsag_first, "vsag_second": vsag_second})
+    assert figures["vout_low_after"] == pytest.approx(1.14, abs=1e-4)
+    assert figures["t_wake_us"] == 1000
+
+
+def test_wake_rail_that_sags_and_crosses_again_takes_the_later_crossing(tmp_path):
+    figures, _ = run("wake_measures.sp", tmp_path, {"vsag_first": 1.15, "vsag_second": 1.2})
+    assert figures["t_wake_us"] == pytest.approx(3.184, abs=0.002)
+    assert 1.164 <= figures["vout_low_after"] < 1.1645
+
+
+def test_wake_rail_that_sags_just_below_the_level_fails(tmp_path):
+    figures, _ = run("wake_measures.sp", tmp_path, {"vsag_first": 1.163, "vsag_second": 1.163})
+    assert figures["vout_low_after"] == pytest.approx(1.163, abs=1e-4)
+    assert figures["t_wake_us"] == 1000
+
+
 def test_wake_without_crossing_fails(tmp_path):
-    levels = {"vfirst": 1.10, "vdip": 1.09, "vsettled": 1.15, "vpeak_first": 1.16, "vpeak_second": 1.155}
+    levels = {"vfirst": 1.10, "vdip": 1.09, "vsettled": 1.15, "vpeak_first": 1.16, "vpeak_second": 1.155,
+              "vsag_first": 1.15, "vsag_second": 1.15}
     figures, output = run("wake_measures.sp", tmp_path, levels)
     assert "t_wake_us" not in figures
     assert "failed" in output

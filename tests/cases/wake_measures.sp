@@ -1,4 +1,4 @@
-* Known-answer case for the wake-up figures: a rail that crosses 1.164 V twice, two bumps, two current spikes
+* Known-answer case for the wake-up figures: a rail that crosses 1.164 V twice, two bumps, two current spikes, then an end level
 .param tsleep=1u
 .param tstop=5u
 .param vpeak_first=1.25
@@ -6,8 +6,10 @@
 .param vfirst=1.17
 .param vdip=1.16
 .param vsettled=1.2
+.param vsag_first=1.2
+.param vsag_second=1.2
 
-VOUT VOUT 0 pwl(0 0.9 1u 0.9 1.3u {vfirst} 1.5u {vdip} 1.7u {vsettled} 2u {vpeak_first} 2.2u {vsettled} 2.5u {vpeak_second} 2.8u {vsettled} 5u {vsettled})
+VOUT VOUT 0 pwl(0 0.9 1u 0.9 1.3u {vfirst} 1.5u {vdip} 1.7u {vsettled} 2u {vpeak_first} 2.2u {vsettled} 2.5u {vpeak_second} 2.8u {vsettled} 3.5u {vsettled} 3.8u {vsag_first} 4.1u {vsag_first} 4.4u {vsag_second} 5u {vsag_second})
 RVOUT VOUT 0 1k
 
 * supply current: a 4 mA spike before SLEEP, 3 mA drawn at 1.4 us, 5 mA fed back at 3 us
