@@ -13,15 +13,36 @@ against process, and the passives against the transistors.
 | ss_passives_low | ss | 1.62 V | -20 C | low |
 | ff_passives_high | ff | 1.98 V | 85 C | high |
 
-`make crossings` runs the shortest bench of each block (iq, dc_1ma, loop at 0.1 and 2 mA, wake and retention at 0
-and 20 uA, thin_offset) at each of these corners, from crossings/annexrail_crossings.toml, which includes the
-sign-off configuration and adds the corners. The amplifier and the divider are simulated from their extracted
-layouts, as in CI. The runs are not part of CI.
+`make crossings` runs six benches at each of these corners, from crossings/annexrail_crossings.toml, which includes
+the sign-off configuration and adds the corners. Every row of those benches is judged there, including the rows that
+the sign-off holds at typical alone:
+
+| bench | rows | loads or samples |
+|---|---|---|
+| iq | iq | 0.1 and 2 mA |
+| dc_1ma | vout_1ma, vout_1ma_12mv, ea_offset | 30 mismatch samples |
+| loop | phase_margin | 0.1 and 2 mA |
+| wake | wake_time, wake_overshoot, wake_inrush, light_load_high, light_load_low, handover | 0 and 20 uA |
+| retention | retention, standby_current | 0 and 20 uA |
+| retention | retention_mismatch | 0 and 20 uA, 30 mismatch samples |
+| thin_offset | thin_offset | 30 mismatch samples |
+
+The other rows (function_tt, function_all, undershoot, psrr_10k, cout_mim, the model, sequencer and flow rows,
+ready_time, ready_undershoot, wake_offset_time, wake_offset_overshoot, handover_offsets, ea_swing, entry_low and
+entry_high) are not run at the crossing corners. The amplifier and the divider are simulated from their extracted
+layouts, as in CI.
+
+The script runs each bench at each corner with `signoff sim` and keeps every run's log, values and exit status under
+build/crossings/. It then counts the figures that each bench owes at each corner (one per load, two for a 3 sigma
+row) and fails, naming the bench, corner and row, when a figure is missing or garbled or a run ended with a status
+other than 0. The sweep is not part of CI, but its two tightest corners are (see below).
 
 ## Figures
 
 Worst value of each row at each corner, as printed by `make crossings` on the design with the stop comparator's
-hysteresis (mismatch rows with 30 samples, 3 sigma or sigma as in the row):
+hysteresis (mismatch rows with 30 samples, 3 sigma or sigma as in the row). That run used the earlier script, which
+kept the row lines it found and did not count the figures, and it came before the wake time's stay-above rule. Every
+cell of the table holds a figure from it, but the sweep has not been repeated with the counting script.
 
 | row | limit | ss_cold_hv | ff_hot_lv | ss_hot_lv | ff_cold_hv | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|
@@ -41,17 +62,39 @@ hysteresis (mismatch rows with 30 samples, 3 sigma or sigma as in the row):
 | wake_overshoot | at most 1.26 V | 1.212 | 1.221 | 1.219 | 1.219 | 1.213 | 1.224 |
 | wake_time | at most 1 us | 0.719 | 0.4947 | 0.7529 | 0.4604 | 0.4205 | 0.6953 |
 
-Every binding row and every project row holds at every crossing corner. The two stretch rows are missed as at
-the sign-off corners. The tightest cases are the phase margin at ss_cold_hv (47.8 degrees at 2 mA) and the
+Every row of the six benches holds at every crossing corner, apart from the two stretch rows, which are missed as
+at the sign-off corners. The tightest cases are the phase margin at ss_cold_hv (47.8 degrees at 2 mA) and the
 hand-over at ss_hot_lv (136 ns, against 217 ns in the run before the hysteresis).
+
+## In CI
+
+signoff/annexrail_crossings.toml runs those two corners in CI. It includes the same cells and benches as the
+sign-off configuration, from a common file, and the two corners from a second common file that
+crossings/annexrail_crossings.toml includes too. It does not include the locked limits, whose corners would add to
+its own, so it states its rows itself with the limits of the sign-off rows of the same names. It has the rows of
+the wake and loop benches that were mended here, and one more on the loop at light load:
+
+| row | limit | ss_cold_hv | ss_hot_lv | status |
+|---|---|---|---|---|
+| wake_time, 0 and 20 uA | at most 1 us | 0.719 | 0.753 | met |
+| wake_overshoot, 0 and 20 uA | at most 1.26 V | 1.212 | 1.219 | met |
+| handover, 0 and 20 uA | at least 100 ns | 172.0 | 136.2 | met |
+| light_load_high, 0 and 20 uA | 1.176 to 1.224 V | 1.212 | 1.219 | met |
+| light_load_low, 0 and 20 uA | 1.176 to 1.224 V | 1.1999 | 1.1988 | met |
+| phase_margin, 0.1 and 2 mA | at least 45 deg | 47.8 | 67.6 | met |
+| phase_margin_light, 0 and 20 uA | at least 45 deg | 45.9 | 40.2 | missed, pending |
+
+The figures are the worst over the loads, from `signoff sim` of the configuration's wake and loop benches at both
+corners, with the amplifier and the divider extracted and the wake time under the stay-above rule. The wake figures
+equal the sweep's above. The light-load margin is lowest with no load, 40.2 degrees at ss_hot_lv and 44.5 degrees
+at 20 uA; the light-load margin note gives the sign-off corners' figures. The row stands in signoff/pending with
+that figure until the loop is mended.
 
 ## Cases that were mended
 
-An earlier run of the same script, before the hand-over assist of annexrail_wake, missed handover at ss_hot_lv
+An earlier run of the same sweep, before the hand-over assist of annexrail_wake, missed handover at ss_hot_lv
 (9.4 ns, 20 uA) and light_load_high at ff_hot_lv and ff_passives_high (1.2275 and 1.2300 V). The first version of
 the assist then read a wake-up peak of 1.276 V at ss_cold_hv, 20 uA, because its sink grew with the supply. The
 assist is now a mirror of the block's bias, and the bleed comes on with PASS_EN; both changes are described in
-the hand-over and light-load notes. The mended cases (wake at ss_cold_hv and ss_hot_lv, and
-light load at ff_hot_lv and ff_passives_high) are run by `make crossings` only. Keeping them as CI rows needs
-those corners in the sign-off configuration, which would run every row there and roughly double the CI time, so
-they are a longer sweep outside CI, recorded here.
+the hand-over and light-load notes. The wake cases at ss_cold_hv and ss_hot_lv are now run in CI by the
+configuration above. Light load at ff_hot_lv and ff_passives_high is run by `make crossings` only.
