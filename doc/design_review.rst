@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by hand calculation from the kit's model files. Each finding
+The plan was reviewed before any circuit was drawn, by calculation from the kit's model files. Each finding
 below gives the failing case that was shown, how bad it was, what changed and what covers it now. Two later cases
 (C1, C2) came from a second reading of the plan and the specification and are kept in the same table.
 
@@ -30,7 +30,10 @@ below gives the failing case that was shown, how bad it was, what changed and wh
      - risks wake_time
      - 300 ns in the budget. WAKE lasts max(WAKE_CYCLES, N_MIN) with N_MIN = 6, enforced in rtl/annexrail_seq.sv.
      - wake bench (SLEEP falls 3 ns after a rising clock edge); a run at WAKE_CYCLES = 0 at tt is recorded in
-       the note "Wake-up with WAKE_CYCLES = 0"; the sequencer's own bench (sweep of 0 to 15) is open
+       the note "Wake-up with WAKE_CYCLES = 0"; the sequencer's own bench sweeps WAKE_CYCLES from 0 to 15 against
+       the model with N_MIN = 6 and N_DRAIN = 10 as its own constants (row seq_bench, 0 failed checks in the CI
+       run); fault_rtl_n_min lowers N_MIN to 4 and the seq bench then reads 71 failed checks (``signoff sim`` of
+       the seq bench at tt on a patched copy)
    * - R3
      - ff_hot, retention at 1.0 V, thin current 1 mA into 289 pF. The stop comparator's bias would start with the
        thin drive and the rail could pass 1.26 V before it decides.
@@ -45,7 +48,8 @@ below gives the failing case that was shown, how bad it was, what changed and wh
      - A 2 uA bleed, a native follower with a matched native unit in its bias stack so that their temperature
        coefficients cancel, and a stack diode near its zero-TC point. The 1 uA standby stretch row is missed on
        purpose.
-     - retention bench at every corner, 0 and 20 uA; crossings at ss hot and ff cold run once outside CI
+     - retention bench at every corner, 0 and 20 uA; the same bench at the six crossing corners in the sweep
+       outside CI (crossings note)
    * - R5
      - ff_hot, 0.1 mA, UGB 1.5 MHz. The output pole with the Miller term lies at 1.0 to 1.5 MHz, so two poles and the
        divider pole leave 34 to 40 degrees.
@@ -63,8 +67,9 @@ below gives the failing case that was shown, how bad it was, what changed and wh
      - The divider fault "top leg one unit short" moves VOUT by 7.6 mV, inside the 24 mV rows, so no row would
        catch it.
      - blocks the faults check
-     - The planted fault removes a row of eight units from the top leg (VOUT 1.119 V).
-     - open: the fault entry comes with the real-number model
+     - The planted fault removes eight units from the top leg, in the layout script and the generator together
+       (VOUT 1.091 V, see D9).
+     - fault_divider_row, caught by model_vout at 1.090 V in the CI run
    * - R8
      - ACTIVE to STANDBY at 0 uA. Only the bleed discharges the rail, so it stays above 1.0 V for about 120 us with
        0.5 uA.
@@ -159,7 +164,8 @@ The cases below were seen in those runs (schematic) or worked out from them.
      - The clamp's mismatch sigma is about 9 mV and the window top is 0.972 V at ff_hot with no load, so 3 sigma
        reaches the 1.0 V limit.
      - risks retention on some chips
-     - None needed: the row reads 0.9938 V at ff_hot, 0 uA, and 0.8268 V at ss_cold, 20 uA.
+     - None so far. The row reads 0.831 V (ss_cold) to 0.996 V (ff_hot) in the CI run, extracted, so 3 sigma
+       stays 4 mV inside the window's top; the crossing sweep read 0.8308 to 0.9956 V.
      - row retention_mismatch (retention bench, 30 samples, 3 sigma, every corner, 0 and 20 uA)
    * - D7
      - benches/loop.sp carries its own copy of the top level's wiring, and no test compared it with the top.

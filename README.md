@@ -91,7 +91,12 @@ seq_bench, and fault_divider_layout_tap (below) by LVS. The drawn cells have con
 | annexrail_ea | 0, 0 | match | 5556 um2 | ea_gain at 1 kHz, worst 62.9 dB at ss_cold (at least 60 dB) |
 | annexrail_div | 0, 0 | match, and the layout fault fault_divider_layout_tap is caught | 8453 um2 | div_ratio, 3 sigma of 30 samples, worst 0.50095 at ff_hot (0.49875 to 0.50125) |
 
-The crossing corners (`make crossings`, outside CI) are recorded in the crossings note, and every row holds there. One project row, ea_swing, stays open in signoff/pending with its best figure and three recorded
+`make crossings` (outside CI) runs six benches (iq, dc_1ma, loop, wake, retention and thin_offset) at six crossing
+corners, and the crossings note records their rows, all of which hold there apart from the two stretch rows. The
+two tightest crossing corners, ss_cold_hv and ss_hot_lv, also run in CI from signoff/annexrail_crossings.toml with
+the rows of the wake and loop benches. Its row phase_margin_light, the loop at 0 and 20 uA, is missed (40.2 deg at
+ss_hot_lv with no load against 45 deg, `signoff sim` of that configuration's loop bench, amplifier and divider
+extracted) and stands in signoff/pending. One project row, ea_swing, stays open in signoff/pending with its best figure and three recorded
 attempts, so the last line of the regulator's run is SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. The [datasheet](doc/datasheet.md) gives the
 characteristics as min, typical and max over the corners, the error budget, the area and the main curves.
 
@@ -109,8 +114,8 @@ make test    # sequencer build and lint, the drawn cells, every sign-off configu
 `.ci/run` installs the Debian and Python packages that these use and then calls `make test`. A single bench at one
 corner runs with `signoff sim signoff/annexrail.toml BENCH --corner tt` once `make rtl layout` has built the
 sequencer and the drawn cells. `make layout` draws annexrail_ea and annexrail_div from their Magic scripts into
-build/layout/, and `make plots` renders the PNGs under doc/ from them and from bench runs. `make crossings` runs the crossing corners
-(see the crossings note), which are not part of CI. `make flow` takes the sequencer through the
+build/layout/, and `make plots` renders the PNGs under doc/ from them and from bench runs. `make crossings` runs the longer sweep of the crossing corners
+(see the crossings note), which is not part of CI and fails when any run crashes or leaves a figure out. `make flow` takes the sequencer through the
 stock OpenROAD flow installed at `$FLOW_HOME` into build/flow/, in about a minute.
 
 ## Operation
@@ -132,7 +137,8 @@ SLEEP passes a flop whose output only the next-state logic reads, so the state r
 stage and PREP begins on the second rising clock edge after SLEEP falls. PREP lasts one cycle and WAKE lasts
 max(WAKE_CYCLES, 6) cycles, then READY rises. READY is the permission for the active load. With WAKE_CYCLES at 6 or
 below it rises at most 0.900 us after the SLEEP edge, and 0.918 us with a clock 2 % slow (102 ns), in the wake_ready
-bench with SLEEP 3 ns after a clock edge (schematic, see the table above). Each cycle above 6 adds a clock period.
+bench with SLEEP 3 ns after a clock edge (amplifier and divider extracted, from the CI run of the sign-off
+configuration, see the table above). Each cycle above 6 adds a clock period.
 
 SLEEP during PREP or WAKE returns to STANDBY with no drain, because READY has not risen yet. PASS_EN, PRESET and
 THIN_EN fall together and EA_EN one cycle later, so the gate is held at VIN before the amplifier stops.
@@ -198,7 +204,7 @@ regulator through dac bridges and sky130_fd_sc_hd__buf_2 buffers supplied from V
 | benches/ | sign-off benches, with shared supplies and measurements in benches/include/ |
 | rtl/ | sequencer, d_cosim wrapper and its make rules, and the sequencer's Icarus benches in rtl/tb/ |
 | flow/ | the sequencer's configuration, SDC and scripts for the stock ORFS flow on sky130hd, and its command bench |
-| signoff/ | configuration, the locked limits copy and the list of open items |
+| signoff/ | configurations, the locked limits copy, the list of open items, and the cells, benches and crossing corners that the configurations share in signoff/common/ |
 | layout/ | Magic scripts of the drawn cells and their make rules |
 | crossings/ | the configuration and script of the crossing corners |
 | model/ | the real-number model, its block decks and parameter extraction, and its DC bench |

@@ -15,6 +15,7 @@ Each figure names its source:
 | Source | Meaning |
 |---|---|
 | extracted | `signoff run signoff/annexrail.toml` with the amplifier (annexrail_ea) and the divider (annexrail_div) simulated from their extracted layouts (capacitance only) and the other blocks as schematic netlists |
+| amplifier extracted | the same run, on a bench that holds the amplifier but not the divider (ea_swing) |
 | schematic | the same run, on a bench that holds neither drawn cell |
 | cell | the drawn cell's own configuration, `signoff run signoff/annexrail_ea.toml` or `signoff/annexrail_div.toml`, fully extracted |
 | model | the real-number model with its parameters from the block decks of the model bench at that corner |
@@ -86,8 +87,9 @@ The clamp carries at most 20 uA, so the SRAM has to stop drawing before the pass
 3. PASS_EN, PRESET and THIN_EN fall together, and EA_EN one cycle later.
 
 A SLEEP fall that reaches the state register during the drain returns to ACTIVE with no wake-up. From 2 mA with the
-load ramped to 20 uA over the drain, the rail stays between 0.861 and 1.259 V (extracted, standby_entry bench) and is back in the retention window
-3.8 to 3.9 us after SLEEP rose. With no standby load at all, the rail falls through the clamp's 2 uA bleed alone and
+load ramped over the drain to 20 uA or to nothing, the rail stays between 0.861 V (ss_cold, 20 uA) and 1.2587 V
+(ff_hot, no load) (extracted, standby_entry bench). With 20 uA it is back in the retention window 3.8 to 3.9 us after
+SLEEP rose. With no standby load at all, the rail falls through the clamp's 2 uA bleed alone and
 takes 28.4 to 34.3 us to get below 1.0 V.
 
 ## Electrical characteristics
@@ -104,7 +106,7 @@ takes 28.4 to 34.3 us to get below 1.0 V.
 | Undershoot | load step 0.1 to 2 mA in 1 us | 26.3 | 33.0 | 42.7 | mV | extracted (step) |
 | Supply rejection | 10 kHz, 1 mA | 47.2 | 47.4 | 47.4 | dB | extracted (psrr) |
 | Quiescent current | active, input less load | | 74.7 | | uA | extracted (iq, typical only) |
-| Standby current | input less load, 27 C | | 4.51 | | uA | extracted (iq, typical only) |
+| Standby current | input less load, 27 C | | 4.51 | | uA | extracted (retention, typical only) |
 | Retention level | standby, 0 and 20 uA | 0.862 | 0.866 (20 uA), 0.940 (0 uA) | 0.972 | V | extracted (retention) |
 | Retention level with mismatch | 30 samples, min and max at the mean -3 and +3 sigma | 0.831 | | 0.996 | V | extracted (retention) |
 | Wake-up time to 1.164 V | from the SLEEP edge, 0 and 20 uA | 0.465 | 0.502, 0.522 | 0.618 | us | extracted (wake) |
@@ -128,7 +130,7 @@ takes 28.4 to 34.3 us to get below 1.0 V.
 Quiescent and standby current, the amplifier's and the stop comparator's offsets and the output capacitance are
 stated at typical only, as the specification asks. The standby current is above the 1 uA that the specification
 sets as a stretch target. The lowest pass-gate voltage at which
-the amplifier keeps 60 dB of gain is 0.37 to 0.46 V against a project target of 0.32 V (extracted, ea_swing), so
+the amplifier keeps 60 dB of gain is 0.37 to 0.46 V against a project target of 0.32 V (amplifier extracted, ea_swing), so
 where the heaviest load at the slow corner pulls the gate below that level, the loop has less than 60 dB of amplifier
 gain. The output and load regulation rows above hold all the same. The row stands open in the project's list of
 open items.
@@ -158,13 +160,19 @@ target of 12 mV (vout_1ma_12mv) is missed by 1.5 mV, see the note on the 12 mV a
 | annexrail_pass | 8980 um2 | estimate |
 | annexrail_cout | 17360 um2 | estimate |
 | annexrail_cc | 3700 um2 | estimate |
-| annexrail_wake | 2280 um2 | estimate |
+| annexrail_wake | 2300 um2 | estimate |
 | annexrail_clamp | 1510 um2 | estimate |
 | annexrail_bias | 1350 um2 | estimate |
 | annexrail_seq | 3600 um2 (60 x 60 um die, 120 cells besides fill) | flow |
 | Total | about 52800 um2 | |
 
-The estimates come from doc/estimate_area.py. It adds up each cell's device footprints (a transistor's gate plus
+The estimates come from doc/estimate_area.py, run on the netlists committed with this datasheet as
+
+```
+python3 doc/estimate_area.py --drawn annexrail_ea=5556 annexrail_div=8453 annexrail_pass annexrail_cout annexrail_cc annexrail_wake annexrail_clamp annexrail_bias
+```
+
+It adds up each cell's device footprints (a transistor's gate plus
 0.5 um of diffusion each side, a capacitor plate plus 0.5 um all round, a resistor body plus 1 um heads) and scales
 transistors by 4.60 and passives by 1.67, the two factors that turn the drawn amplifier's and divider's footprints
 into their drawn areas.

@@ -6,8 +6,8 @@ extraction of layout/annexrail_div.tcl and netlist/gen_div.py only gives LVS its
 the fault's build runs `make -B netlists build/layout/annexrail_div.gds`. LVS still matches, so the rail's level
 is the only thing that shows it.
 
-With 80 units and FB still at unit 44, the rail should settle at 0.6 V x 80 / 44 = 1.091 V. We applied the patch
-to a copy of the project, rebuilt both views and ran the model bench at tt (`signoff sim signoff/annexrail.toml
+With 80 units and FB still at unit 44, the rail should settle at 0.6 V x 80 / 44 = 1.091 V. With the patch applied
+to a copy of the project and both views rebuilt, the model bench was run at tt (`signoff sim signoff/annexrail.toml
 model --corner tt`, divider and amplifier extracted, the other blocks schematic):
 
 | | Clean | With the fault |

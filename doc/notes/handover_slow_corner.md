@@ -89,9 +89,9 @@ before the change (0.617 mV and 1.19879 V at ff_hot).
 
 Each firing also disturbs IB. When ON rises, TG swings from VIN to IB, and the charge of the thin segment's gate
 lifts IB from 1.27 to about 1.6 V at ff_hot. For some 10 ns the comparator's tail and the assist mirror lose most
-of their current, and the pair's gate capacitance pulls VREF down by 10 mV and FBW by 25 mV. We reran the three
+of their current, and the pair's gate capacitance pulls VREF down by 10 mV and FBW by 25 mV. The three
 tightest wake_offsets decks (ff_hot and tt at 20 uA with -7.5 and +4.5 mV, ss_cold at 0 uA with -7.5 and -4.5 mV)
-in ngspice with the thin segment's gate switched to its own diode, fed with 10 uA from ASSISTBIAS. handover_ns read
+were run again in ngspice with the thin segment's gate switched to its own diode, fed with 10 uA from ASSISTBIAS. handover_ns read
 40, 20 and 260 ns without the hysteresis and 288, 164 and 245 ns with it. A 1.8 pF capacitor on IB made the firings
 longer and did not help (-0.12 and -0.15 ns at ff_hot and tt). The separate diode is not part of the design,
 because it moves the thin segment's current limit onto a second mirror and adds 10 uA in WAKE. It is the next step

@@ -31,6 +31,6 @@ amplifier moves the gate at only about 0.2 V/us while the load falls to nothing,
 by the time PASS_EN falls, and the gate pull-up then adds some 6 mV through the Miller capacitor. It has 1.3 mV of
 margin at ff_hot and 0 uA. While the active bleed was held near 0.3 uA by its PMOS's body effect (see the light-load
 note) the same case read 1.2606 V, over the bar. A longer drain is worse, because the pull-up no longer cuts the
-release short: 12 and 20 cycles read 1.2753 and 1.2712 V. We also raised PRESET during the drain, which triples the
+release short: 12 and 20 cycles read 1.2753 and 1.2712 V. PRESET was also raised during the drain, which triples the
 amplifier's bias. That brought the case to 1.2407 V, but switching the boost and the stop comparator's bias on
 kicked the rail down to 1.086 V at the start of the drain, while the load still drew 2 mA, so it was not kept.
