@@ -84,7 +84,9 @@ The real-number model, the sequencer's own benches and its flow:
 Four planted faults are caught: fault_miller_cap (the Miller capacitor typed with a tenth of its area) by
 phase_margin, fault_divider_row (eight units gone from the divider's top leg in the layout script and the
 generator together, so LVS still matches) by model_vout at 1.090 V, fault_rtl_thin_cycle (WAKE one cycle short) by
-seq_bench, and fault_divider_layout_tap (below) by LVS. The drawn cells have configurations of their own, which both end in SIGNOFF PASS:
+seq_bench, and fault_divider_layout_tap (below) by LVS. A fifth, fault_rtl_n_min (N_MIN lowered to 4, while the
+sequencer's bench keeps 6 as its own figure), makes the seq bench read 71 failed checks in `signoff sim` of that
+bench at tt on a patched copy, and 0 on the clean one; no CI run has included it yet. The drawn cells have configurations of their own, which both end in SIGNOFF PASS:
 
 | Cell | DRC (KLayout, Magic) | LVS | Area | Own row |
 |---|---|---|---|---|
