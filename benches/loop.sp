@@ -12,7 +12,7 @@ XCC G VOUT annexrail_cc
 XDIV DIVTOP FB FBW 0 VIN annexrail_div
 XPASS VIN 0 G VOUT VIN IB_PRESET annexrail_pass
 XWAKE VIN 0 VOUT FBW VREF IB_WAKE 0 G annexrail_wake
-XCLAMP VIN 0 VOUT IB_CLAMP annexrail_clamp
+XCLAMP VIN 0 VOUT IB_CLAMP VIN annexrail_clamp
 XCOUT VOUT 0 annexrail_cout
 CWVOUT VOUT 0 200f
 CWG G 0 50f

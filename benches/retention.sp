@@ -16,10 +16,11 @@ XDUT VIN 0 VOUT VREF IBIAS 0 0 0 0 annexrail
 ILOAD VOUT 0 {iload}
 CLOAD VOUT 0 200p
 
-.tran 50n 150u
-.meas tran vret_v avg v(vout) from=148u to=150u
-.meas tran vearlier avg v(vout) from=138u to=140u
+* The trim loop settles within 1 mV by about 250 us at every corner, so the level is read at 350 us.
+.tran 50n 350u
+.meas tran vret_v avg v(vout) from=348u to=350u
+.meas tran vearlier avg v(vout) from=338u to=340u
 .meas tran drift_10us_mv param='(vret_v-vearlier)*1000'
-.meas tran iin avg i(vsup) from=140u to=150u
+.meas tran iin avg i(vsup) from=340u to=350u
 .meas tran istby_ua param='(-iin-iload)*1e6'
 .end

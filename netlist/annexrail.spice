@@ -7,7 +7,7 @@ XCC G VOUT annexrail_cc
 XDIV VOUT FB FBW VSS EA_EN annexrail_div
 XPASS VIN VSS G VOUT PASS_EN IB_PRESET annexrail_pass
 XWAKE VIN VSS VOUT FBW VREF IB_WAKE THIN_EN G annexrail_wake
-XCLAMP VIN VSS VOUT IB_CLAMP annexrail_clamp
+XCLAMP VIN VSS VOUT IB_CLAMP PASS_EN annexrail_clamp
 XCOUT VOUT VSS annexrail_cout
 
 * top-level wiring: the rail runs past every block, G across the pass array

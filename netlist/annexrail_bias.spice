@@ -26,8 +26,16 @@ XMWAKE IWAKE IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 
 XMWAKESW IB_WAKE PRESET IWAKE VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * standby mirrors, always on
-* 1/20 for the clamp stack (0.5 uA) and 1/50 for the preset replica (0.2 uA), by W/L
-XMCLAMP IB_CLAMP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=3.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 1/50 for the preset replica (0.2 uA) by W/L, and about 1/500 for the clamp (20 nA) from a 0.5/90 composite
+XMCLAMP1 IB_CLAMP IBIAS ICLAMP1 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCLAMP2 ICLAMP1 IBIAS ICLAMP2 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCLAMP3 ICLAMP2 IBIAS ICLAMP3 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCLAMP4 ICLAMP3 IBIAS ICLAMP4 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCLAMP5 ICLAMP4 IBIAS ICLAMP5 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCLAMP6 ICLAMP5 IBIAS ICLAMP6 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCLAMP7 ICLAMP6 IBIAS ICLAMP7 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCLAMP8 ICLAMP7 IBIAS ICLAMP8 VSS sky130_fd_pr__nfet_01v8 L=10 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCLAMP9 ICLAMP8 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPRESET IB_PRESET IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * amplifier keep-alive, always on
