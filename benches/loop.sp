@@ -12,7 +12,7 @@ XCC G VOUT DIVTOP FB VREF VIN 0 VIN 0 annexrail_cc
 XDIV DIVTOP FB FBW 0 VIN FBO annexrail_div
 XPASS VIN 0 G VOUT VIN 0 IB_PRESET IB_EA FBO VREF IB_OVER OVER annexrail_pass
 XWAKE VIN 0 VOUT FBW VREF IB_WAKE 0 G annexrail_wake
-XCLAMP VIN 0 VOUT IB_CLAMP annexrail_clamp
+XCLAMP VIN 0 VOUT IB_CLAMP VIN annexrail_clamp
 XCOUT VOUT 0 annexrail_cout
 CWVOUT VOUT 0 200f
 CWG G 0 50f

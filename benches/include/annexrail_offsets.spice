@@ -14,7 +14,7 @@ XCC G VOUT VOUT FB VREF VIN VSS PASS_EN PRESET annexrail_cc
 XDIV VOUT FB FBW VSS EA_EN FBO annexrail_div
 XPASS VIN VSS G VOUT PASS_EN PRESET IB_PRESET IB_EA FBO VREF_OVER IB_OVER OVER annexrail_pass
 XWAKE VIN VSS VOUT FBW VREF_THIN IB_WAKE THIN_EN G annexrail_wake
-XCLAMP VIN VSS VOUT IB_CLAMP annexrail_clamp
+XCLAMP VIN VSS VOUT IB_CLAMP PASS_EN annexrail_clamp
 XCOUT VOUT VSS annexrail_cout
 
 CWVOUT VOUT 0 200f
