@@ -12,10 +12,13 @@ all: rtl netlists
 include rtl/rtl.mk
 include layout/layout.mk
 
-netlists: netlist/annexrail_div.spice
+netlists: netlist/annexrail_div.spice netlist/annexrail_clamp.spice
 
 netlist/annexrail_div.spice: netlist/gen_div.py
 	$(PYTHON) netlist/gen_div.py > $@
+
+netlist/annexrail_clamp.spice: netlist/gen_clamp.py
+	$(PYTHON) netlist/gen_clamp.py > $@
 
 # whole circuit at typical: power-up, standby, wake and 1 mA
 sim: rtl layout

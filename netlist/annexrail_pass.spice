@@ -56,8 +56,7 @@ XMSENSEM IA SENSE VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 p
 * slews G up at once instead of at the light-load bias that the pass current asks for.
 XMOREF IBO IBO VIN VIN sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOTAIL OTAIL IBO VIN VIN sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA
-* The FBO side is 5 % wider, which lifts the trip by some 2 mV at the pair, 4 mV at the rail.
-XMOINO OCO FBO OTAIL VIN sky130_fd_pr__pfet_01v8_lvt L=3 W=63 nf=1 ad=18.27 as=18.27 pd=126.58 ps=126.58
+XMOINO OCO FBO OTAIL VIN sky130_fd_pr__pfet_01v8_lvt L=3 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMOINR OMIR VREF OTAIL VIN sky130_fd_pr__pfet_01v8_lvt L=3 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMOLOADD OMIR OMIR VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOLOADO OCO OMIR VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -62,25 +62,30 @@ def test_divider_taps():
 
 
 def test_offset_top_follows_the_top():
-    """The offset bench's copy of the top differs only by its two sources and the two VREF nets they feed."""
+    """The offset bench's copy of the top differs only by its three sources and the three VREF nets they feed."""
     top = statements(ROOT / "netlist/annexrail.spice")
     copy = statements(ROOT / "benches/include/annexrail_offsets.spice")
-    sources = [line for line in copy if line.startswith(("VOS_EA ", "VOS_THIN "))]
-    assert sources == ["VOS_EA VREF_EA VREF {vos_ea}", "VOS_THIN VREF_THIN VREF {vos_thin}"]
+    sources = [line for line in copy if line.startswith(("VOS_EA ", "VOS_THIN ", "VOS_OVER "))]
+    assert sources == ["VOS_EA VREF_EA VREF {vos_ea}", "VOS_THIN VREF_THIN VREF {vos_thin}",
+                       "VOS_OVER VREF_OVER VREF {vos_over}"]
     body = [line for line in copy if line not in sources]
-    renamed = [line.replace(" VREF_EA ", " VREF ").replace(" VREF_THIN ", " VREF ") for line in body[1:-1]]
+    renamed = [line.replace(" VREF_EA ", " VREF ").replace(" VREF_THIN ", " VREF ").replace(" VREF_OVER ", " VREF ")
+               for line in body[1:-1]]
     assert renamed == top[1:-1]
     assert body[0].split()[2:11] == top[0].split()[2:]
 
 
 def test_loop_top_follows_the_top():
-    """The loop bench joins the blocks as the top does, with the loop opened at the divider's top."""
+    """The loop bench joins the blocks as the top does, with the loop opened at the divider's top, which the
+    active feed-forward capacitor senses too."""
     ties = {"VSS": "0", "EA_EN": "VIN", "PASS_EN": "VIN", "PRESET": "0", "THIN_EN": "0"}
     expected = []
     for line in statements(ROOT / "netlist/annexrail.spice")[1:-1]:
         words = [ties.get(word, word) for word in line.split()]
         if words[0] == "XDIV":
             words[1] = "DIVTOP"
+        if words[0] == "XCC":
+            words[3] = "DIVTOP"
         expected.append(" ".join(words))
     copy = [line for line in statements(ROOT / "benches/loop.sp") if line.startswith(("X", "CW"))]
     assert copy == expected

@@ -5,7 +5,7 @@ RBIAS IBIAS 0 10meg
 
 * standby: amplifier, divider and bleed off, pass gate pulled to VIN
 XBIAS VIN 0 IBIAS 0 0 OVER IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER annexrail_bias
-XCLAMP VIN 0 VOUT IB_CLAMP annexrail_clamp
+XCLAMP VIN 0 VOUT IB_CLAMP 0 annexrail_clamp
 XPASS VIN 0 G VOUT 0 0 IB_PRESET IB_EA FBO VREF IB_OVER OVER annexrail_pass
 XDIV VOUT FB FBW 0 0 FBO annexrail_div
 ILOAD VOUT 0 0
