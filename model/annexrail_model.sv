@@ -187,9 +187,12 @@ module annexrail_model #(
   // Rail
   real  dt;
   real  rail_current;
-  logic pass_was_on = 1'b0;
+  logic pass_was_on;
 
-  initial vout = 0.0;
+  initial begin
+    vout = 0.0;
+    pass_was_on = 1'b0;
+  end
 
   always #(STEP_NS) begin
     dt = STEP_NS * 1e-9;

@@ -5,15 +5,20 @@ following the pass current the tail shrinks as G rises. A release from 2 mA to 0
 ff_hot (release bench, amplifier and divider extracted), against 1.266 V before the bias change and the 1.26 V
 bar.
 
-A comparator in annexrail_pass watches FBO, a divider tap one unit below FB, against VREF. It trips at 1.228 V,
-above the 24 mV window and its own 3 sigma, and its output OVER turns on the amplifier's boost in annexrail_bias,
-the same path that PREP uses. The amplifier then slews G at some 10 V/us, and the boost fades over about 1 us as
-in WAKE. Because the boost changes no target, a detector that fires in steady regulation on some part only speeds
-the amplifier up; it can't start a relaxation oscillation.
+A comparator in annexrail_pass watches FBO, a new divider tap one unit below FB, against VREF. It trips at
+1.228 V, above the 24 mV window, and its output OVER turns on the amplifier's boost in annexrail_bias, the same
+path that PREP uses. The amplifier then slews G at some 10 V/us, and the boost fades over about 3 us. The pair is
+60/3 um lvt for an offset sigma of 1.26 mV at tt (over_offset bench, 30 samples), the loads are 2/20 um so that
+they add little, and the tail carries 4 uA, which puts the detector's delay near 100 ns. With the bias mirror and
+the second stage the detector draws about 8 uA, on with EA_EN.
 
-The comparator runs from a 2 uA mirror (IB_OVER, on with EA_EN). The pair is 60/3 um lvt for an offset sigma of
-1.26 mV at tt (over_offset bench, 30 samples, schematic), the loads are 2/20 um so that they add little, and the
-tail carries 4 uA, which put the detector's delay near 50 ns.
+A boost changes no target, so a detector that fires in steady regulation only speeds the amplifier up, as far as
+DC goes. The step of bias when it fires does kick the rail down by 15 to 25 mV, though, and on a part whose
+detector trips below its regulated level the kick releases the detector and the rail rings between about 1.20
+and 1.23 V. The release_offsets bench shows it at ff_hot with the amplifier at +7.5 mV and the detector at
+-4.5 mV, 3 sigma of their rows' bars, where the no-load level is 1.2195 V and the trip about 1.219 V. The
+plan's rule for the trip (above 1.224 V plus the detector's own 3 sigma) would need an offset sigma near
+0.6 mV at the pair, or a tap between units, and neither was reached here.
 
 ## Failures on the way
 
@@ -21,6 +26,14 @@ tail carries 4 uA, which put the detector's delay near 50 ns.
   ceiling, and the rail sagged to 1.177 V half a microsecond later while the amplifier brought G back.
 - A rail sink of 0.1 to 0.2 mA fired some 180 ns after the crossing and the rail still peaked at 1.269 V. The
   excess current near the end of the 1 us edge is about 0.25 mA.
-- The first comparator (24/2 um pair, 12/3 um loads, 2 uA tail) had an offset sigma of 2.59 mV. Doubling the
-  pair's area and lengthening the loads gave 1.65 mV; the 60/3 pair gave 1.26 mV but slowed the detector, and the
-  ss_cold peak rose to 1.268 V until the tail went from 2 to 4 uA.
+- The first comparator (24/2 um pair, 12/3 um loads, 2 uA tail) had an offset sigma of 2.59 mV, and the larger
+  second stage made it answer some 350 ns late. Smaller second-stage devices, the 60/3 pair and 2/20 loads gave
+  1.26 mV; the larger pair slowed it until the tail went from 2 to 4 uA. An 8 uA tail answered faster but read
+  1.78 mV.
+- A pair with its FBO side 5 % wider lifted the trip by about 4 mV at the rail, so that the detector's low
+  3 sigma stays above 1.224 V at tt. The later trip raised the standby-entry peak at tt to 1.2629 V, over the
+  1.26 V bar, so the pair is equal again.
+- A detector on the rail's slope (the rise fed through 2 to 4 pF into a diode and compared as a current) fired
+  on every release and never on a steady level, and gave 1.23 to 1.25 V at the three corners. With mismatch a
+  third of the 30 samples at tt read 1.26 to 1.28 V, and in some the detector fired again on the rail's own
+  recovery after the boost's kick, so the rail rang after the release.
