@@ -199,3 +199,103 @@ The cases below were seen in those runs (schematic) or worked out from them.
      - The seq bench runs the model's block decks itself at tt before the logic benches, and shares no result
        with the model bench.
      - seq bench (rows seq_bench and seq_reset)
+
+Review of the release
+---------------------
+
+With every binding row met on the extracted amplifier and divider, the loop, step, release and supply cases were
+run at loads that the rows do not reach, and every figure of the project overview and the datasheet was held
+against the sign-off report. The plan for the next work was then read against the recorded figures (E9 to E13).
+Figures in the Fix column come from `signoff sim` runs while designing; the CI figures are in the project
+overview's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - loop bench in ACTIVE at 0 and 20 uA: 40.4 deg at ss_cold and 42.7 deg at tt with no load, 43.9 deg at
+       ff_hot with 20 uA. The output pole falls below the crossover; the binding row runs only at 0.1 and 2 mA.
+     - unstable in normal use
+     - The amplifier's bias follows the pass current (3 uA base, a 1/800 replica of the pass device adds to it),
+       and a 3.6 pF feed-forward capacitor in annexrail_cc joins the divider's own in ACTIVE and DRAIN. Quiescent
+       current at 0.1 mA fell from 74.7 to about 43 uA. Note "Loop at light load".
+     - row phase_margin_light (loop bench, 0 and 20 uA, every corner); the crossing configuration's row
+   * - E2
+     - release bench, 2 mA to 0 in 1 us: 1.2662 V at ff_hot, then 1.2103 V for good, with G on the preset
+       ceiling and the amplifier's gain gone there.
+     - overshoot out of limit
+     - The ceiling rises by about 100 mV in ACTIVE (note "Gate ceiling in ACTIVE"), and an overshoot detector on
+       a divider tap one unit below FB boosts the amplifier's bias (note "Overshoot detector").
+     - rows release_peak, release_mismatch, vout_noload; release bench
+   * - E3
+     - rtl/tb read N_MIN and N_DRAIN from the design, so N_MIN = 4 and N_DRAIN = 3 passed with no failure.
+     - check that can't fail
+     - The bench keeps 6 and 10 as its own constants.
+     - fault_rtl_n_min, caught by seq_bench
+   * - E4
+     - wake_measures took the last upward crossing of 1.164 V, so a rail that crossed and sagged for good read a
+       passing t_wake_us.
+     - figure that can't fail
+     - t_wake_us reads 1000 when VOUT falls below 1.164 V after that crossing. Note "Wake time from a rail that
+       crosses and sags".
+     - measurement tests with sagging and staying rails; wake and wake_offsets
+   * - E5
+     - crossings/run.sh ended each run with ``|| true`` and kept only the lines it grepped; the crossings note
+       claimed every row while six benches ran.
+     - record claims more than was run
+     - The script counts every figure it expects and fails on a missing one; the note names the rows that ran.
+       The two tightest crossing corners run in CI.
+     - configuration annexrail_crossings; crossings/check.py and its tests
+   * - E6
+     - stale labels: ready_time called schematic, standby current credited to the iq bench, the entry peak given
+       at 20 uA, ea_swing called extracted, an old area for annexrail_wake; notes saying "by hand".
+     - wrong records
+     - Each corrected, naming its run.
+     - reading
+   * - E7
+     - The model settled the rail to the clamp's level with the clamp's time constant when PASS_EN fell; the
+       transistors fall through the load and the bleed.
+     - model wrong in standby entry
+     - The model's clamp only sources. Note "Standby entry in the real-number model".
+     - row model_entry (within 20 % at 20 uA, every corner)
+   * - E8
+     - standby_current 4.51 uA against 1 uA, with no design that could reach it.
+     - stretch row without a design
+     - A nanoamp trim loop on the stack-biased follower, a 0.26 uA bleed and a leakage bleed. Three attempts are
+       recorded in note "Standby current and the clamp's trim loop"; the row stays missed near 1.95 uA.
+     - standby_current (stretch), retention, retention_mismatch
+   * - E9
+     - A loop that alone set the clamp's gate could not catch the rail at standby entry (90 mV/us at 20 uA).
+     - data loss on a new path
+     - The loop only trims the stack's level and is held at its largest-load end while PASS_EN is high.
+     - rows entry_low and entry_high; retention bench reads after 348 us and prints its drift
+   * - E10
+     - Removing the ceiling in ACTIVE once let G reach 1.55 V after a wake overshoot and the rail sag to 1.159 V.
+     - old failure brought back
+     - The ceiling stays on with PASS_EN and is raised, not removed.
+     - rows light_load_offsets_low and wake_offset_time
+   * - E11
+     - A detector trip 15 to 20 mV above 1.2 V with a comparator's offset fires in steady regulation on some
+       parts.
+     - oscillation on some parts
+     - Trip at 1.228 V from its own divider tap. The detector's low 3 sigma still reaches the highest no-load
+       level at ff_hot, and the boost's kick then makes the rail ring; see note "Overshoot detector".
+     - rows release_offsets and release_offsets_level with both offsets in every sign pairing
+   * - E12
+     - The kit's MIM generator draws at most 30 x 30 um, but XCC is typed 45 x 45 um and the output array
+       50 x 50 um, so drawn as typed they would fail LVS.
+     - fault and drawing would fail
+     - The new feed-forward units are typed at 30 x 30 um. XCC and the output array are retyped when annexrail_cc
+       and annexrail_cout are drawn.
+     - open items annexrail_cc and annexrail_cout in signoff/pending
+   * - E13
+     - The 0.9 uA standby budget left out the amplifier's keep-alive and the preset replica.
+     - budget that didn't add up
+     - Budget redone with the parts measured; see note "Standby current and the clamp's trim loop".
+     - standby_current (stretch)

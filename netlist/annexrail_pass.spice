@@ -46,7 +46,7 @@ XMCLAMPEN CD PASS_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=
 * load-following amplifier bias
 * A 1/400 replica of the pass device adds its current to the amplifier's bias, so the amplifier runs at half
 * its bias near no load, where the output pole is low, and at full bias near 2 mA.
-XMSENSE SENSE G VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMSENSE SENSE G VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMSENSED SENSE SENSE VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSENSEM IA SENSE VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -50,7 +50,7 @@ def main():
         mos("XMR", "VG", "VG", "NA", "VSS", "nfet_03v3_nvt", 0.42, 0.9),
         "",
         "* trim into the stack, at most about 40 nA",
-        mos("XMLIM", "TS", "BP", "VIN", "VIN", "pfet_01v8_lvt", 10, 16),
+        mos("XMLIM", "TS", "BP", "VIN", "VIN", "pfet_01v8_lvt", 8, 16),
         mos("XMTRIM", "VG", "VC", "TS", "VIN", "pfet_01v8_lvt", 4, 4),
         "",
         "* trim amplifier, VOUT against NREF",

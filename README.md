@@ -146,15 +146,47 @@ SLEEP during PREP or WAKE returns to STANDBY with no drain, because READY has no
 THIN_EN fall together and EA_EN one cycle later, so the gate is held at VIN before the amplifier stops.
 
 From PREP on, a clamp in annexrail_pass keeps the pass gate no higher than a pfet_g5v0d10v5 replica's level, where
-the pass device carries about 5 uA, less than the divider and bleed draw; in ACTIVE it only matters after an
-overshoot. In PREP and WAKE the amplifier runs at three times its bias. The thin segment (80 units of the
-current-limit replica, 0.4 to 0.8 mA) charges the rail until FBW passes VREF, which happens at 1.173 V, below the
-amplifier's lowest target. The amplifier then pulls the gate below the preset and the rail rises past the stop, so
-the thin driver stops by itself before THIN_EN falls. While the thin driver fires, a 14 uA sink in annexrail_wake
-also pulls the gate down, so the thick device takes over within a few firings. The wake bench prints how long
-before THIN_EN the driver stopped (handover_ns, at least 272 ns at every corner and load in the CI run) and how
-often it fired (thin_firings). The active bleed of annexrail_pass (about 9 uA) is on with PASS_EN, so the rail
-can't creep up at light load while the gate sits on the preset ceiling.
+the pass device carries about 5 uA. In PREP and WAKE the amplifier's bias is boosted to about 30 uA, and the boost
+fades over about 3 us once PRESET falls. The thin segment (80 units of the current-limit replica, 0.4 to 0.8 mA)
+charges the rail until FBW passes VREF, which happens at 1.173 V, below the amplifier's lowest target. The
+amplifier then pulls the gate below the preset and the rail rises past the stop, so the thin driver stops by itself
+before THIN_EN falls. While the thin driver fires, a 14 uA sink in annexrail_wake also pulls the gate down, so the
+thick device takes over within a few firings. The wake bench prints how long before THIN_EN the driver stopped
+(handover_ns) and how often it fired (thin_firings). The active bleed of annexrail_pass (about 9 uA) is on with
+PASS_EN, so the rail can't creep up at light load while the gate sits near the ceiling.
+
+### Light load and load release
+
+Between READY and the first access, and whenever the line buffers idle, the rail may draw nothing at all. The
+pass device then carries only the divider and the bleed, about 15 uA, and its output pole falls toward the loop's
+crossover. Three parts keep the loop stable and accurate there:
+
+- The amplifier's bias follows the pass current. A 3 uA mirror sets its base, and a 1/800 replica of the pass
+  device adds its own current, so the amplifier idles at about a third of its full bias and runs near 6 uA at
+  2 mA. This lowers the crossover at light load and the quiescent current at every load.
+- In ACTIVE and DRAIN a 3.6 pF feed-forward capacitor in annexrail_cc joins the divider's 1.1 pF from the
+  divider's top to FB. Its zero and pole sit near the light-load crossover. In PREP and WAKE its lower plate is
+  parked on VREF, so FBW does not lead the charging rail any further than before.
+- The gate ceiling stays on with PASS_EN, so that G can't run up to VIN after a wake-up overshoot, but in ACTIVE
+  and DRAIN a wider level shift raises it by about 100 mV, clear of the level that no load needs.
+
+On a load release the amplifier has to lift G quickly while its bias is low. An overshoot detector in
+annexrail_pass compares FBO, the divider tap one unit below FB, with VREF, so it trips at 1.228 V, and turns on
+the amplifier's boost for some 3 us. The release bench drops the load from 2 mA to 0.1 mA or to nothing in 1 us
+and prints the highest VOUT and the time until the rail is back inside 1.176 to 1.224 V.
+
+The quiescent current at 0.1 mA and tt is divided as follows (a copy of the iq deck with a 0 V source in each
+block's supply, amplifier and divider extracted):
+
+| part | current |
+|---|---|
+| amplifier, with the bias it takes from annexrail_bias | 19.9 uA |
+| active bleed | about 9 uA |
+| overshoot detector | about 8 uA |
+| divider (drawn through the pass device) | 6.3 uA |
+| preset and sense replicas | about 0.5 uA |
+| retention clamp and its trim loop | 0.17 uA |
+| total, as the iq bench reads it | 43.2 uA |
 
 ### Entering standby
 
@@ -179,18 +211,19 @@ over the drain. At tt the rail rises to 1.245 V as the load stops, and the clamp
 
 | cell | ports | contents |
 |---|---|---|
-| annexrail_bias | VIN VSS IBIAS EA_EN PRESET IB_EA IB_WAKE IB_PRESET IB_CLAMP | IBIAS diode, gated and always-on NMOS mirrors, amplifier boost with a slow release |
+| annexrail_bias | VIN VSS IBIAS EA_EN PRESET OVER IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER | IBIAS diode, gated and always-on NMOS mirrors, amplifier boost from PRESET or OVER with a 3 us release, 19 nA clamp mirror |
 | annexrail_ea | VIN VSS VREF FB OUT IB EN | folded cascode, lvt PMOS pair, NMOS cascoded sinks, lvt cascode mirror |
-| annexrail_cc | G VOUT | 4 pF MIM in series with 16 kohm of res_high_po |
-| annexrail_div | VOUT FB FBW VSS EN | 88 res_high_po units of 2.85 x 15 um, FB at unit 44, FBW at unit 45, 1.1 pF feed-forward MIM, foot switch |
-| annexrail_pass | VIN VSS G VOUT PASS_EN IB | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp, 9 uA active bleed |
+| annexrail_cc | G VOUT VSENSE FB VREF VIN VSS PASS_EN PRESET | 4 pF MIM in series with 16 kohm of res_high_po; 3.6 pF feed-forward from VSENSE to FB in ACTIVE and DRAIN, parked on VREF otherwise |
+| annexrail_div | VOUT FB FBW VSS EN FBO | 88 res_high_po units of 2.85 x 15 um, FBO at unit 43, FB at unit 44, FBW at unit 45, 1.1 pF feed-forward MIM, foot switch |
+| annexrail_pass | VIN VSS G VOUT PASS_EN PRESET IB IA FBO VREF IBO OVER | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp raised in ACTIVE, 1/800 sense replica feeding the amplifier's bias (IA), overshoot detector (OVER), 9 uA active bleed |
 | annexrail_wake | VIN VSS VOUT FBW VREF IB EN G | thin pfet_01v8 segment, current-limit replica, two-stage stop comparator with 2.5 mV of hysteresis, gate switches, hand-over sink on G |
-| annexrail_clamp | VIN VSS VOUT IB | native NMOS follower, bias stack, 2 uA bleed |
+| annexrail_clamp | VIN VSS VOUT IB PASS_EN | native NMOS follower on a stack, nanoamp trim loop held at its largest-load end while PASS_EN is high, 0.26 uA bleed and a leakage bleed |
 | annexrail_cout | VOUT VSS | four 5 pF MIM units |
 | annexrail (top) | VIN VSS VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN | the blocks above |
 | annexrail_seq (rtl/) | clk rst_n sleep wake_cycles[3:0] ea_en pass_en preset thin_en ready | the sequencer, run in ngspice d_cosim |
 
-The cells are SPICE subcircuits under netlist/, one block a file. annexrail_div.spice is typed out by netlist/gen_div.py.
+The cells are SPICE subcircuits under netlist/, one block a file. annexrail_div.spice and annexrail_clamp.spice are typed
+out by netlist/gen_div.py and netlist/gen_clamp.py (`make netlists`).
 annexrail_ea and annexrail_div are also drawn, by the Magic scripts in layout/, and every bench that includes them
 simulates their extracted netlists (capacitance only).
 The benches are plain ngspice decks under benches/. Their conventions: VIN through 1 ohm and 2 nH, VREF through
