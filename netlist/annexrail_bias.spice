@@ -5,7 +5,7 @@
 * long channel for matching, about 0.3 V of overdrive
 XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* amplifier mirror, 1:2, on with EA_EN
+* amplifier base mirror, 3 uA, on with EA_EN; the pass block's sense replica adds to it
 XMEA IEA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMEASW IB_EA EA_EN IEA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

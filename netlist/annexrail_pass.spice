@@ -44,8 +44,8 @@ XMCLAMP CD IB G G sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=4
 XMCLAMPEN CD PASS_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * load-following amplifier bias
-* A 1/400 replica of the pass device adds its current to the amplifier's bias, so the amplifier runs at half
-* its bias near no load, where the output pole is low, and at full bias near 2 mA.
+* A 1/1000 replica of the pass device adds its current to the amplifier's bias, so the amplifier idles near 3 uA
+* at light load, where the output pole is low, and runs near 5 uA at 2 mA.
 XMSENSE SENSE G VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMSENSED SENSE SENSE VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSENSEM IA SENSE VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -49,7 +49,7 @@ def main():
         mos("XMPST2", "STA", "BP", "VIN", "VIN", "pfet_01v8_lvt", 0.42, 16),
         mos("XMR", "VG", "VG", "NA", "VSS", "nfet_03v3_nvt", 0.42, 0.9),
         "",
-        "* trim into the stack, at most about 40 nA",
+        "* trim into the stack, at most about 32 nA",
         mos("XMLIM", "TS", "BP", "VIN", "VIN", "pfet_01v8_lvt", 8, 16),
         mos("XMTRIM", "VG", "VC", "TS", "VIN", "pfet_01v8_lvt", 4, 4),
         "",
