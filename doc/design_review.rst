@@ -222,7 +222,7 @@ overview's results table.
      - loop bench in ACTIVE at 0 and 20 uA: 40.4 deg at ss_cold and 42.7 deg at tt with no load, 43.9 deg at
        ff_hot with 20 uA. The output pole falls below the crossover; the binding row runs only at 0.1 and 2 mA.
      - unstable in normal use
-     - The amplifier's bias follows the pass current (3 uA base, a 1/800 replica of the pass device adds to it),
+     - The amplifier's bias follows the pass current (3 uA base, a 1/1000 replica of the pass device adds to it),
        and a 3.6 pF feed-forward capacitor in annexrail_cc joins the divider's own in ACTIVE and DRAIN. Quiescent
        current at 0.1 mA fell from 74.7 to about 43 uA. Note "Loop at light load".
      - row phase_margin_light (loop bench, 0 and 20 uA, every corner); the crossing configuration's row

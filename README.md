@@ -161,8 +161,8 @@ Between READY and the first access, and whenever the line buffers idle, the rail
 pass device then carries only the divider and the bleed, about 15 uA, and its output pole falls toward the loop's
 crossover. Three parts keep the loop stable and accurate there:
 
-- The amplifier's bias follows the pass current. A 3 uA mirror sets its base, and a 1/800 replica of the pass
-  device adds its own current, so the amplifier idles at about a third of its full bias and runs near 6 uA at
+- The amplifier's bias follows the pass current. A 3 uA mirror sets its base, and a 1/1000 replica of the pass
+  device adds its own current, so the amplifier idles at about a third of its full bias and runs near 5 uA at
   2 mA. This lowers the crossover at light load and the quiescent current at every load.
 - In ACTIVE and DRAIN a 3.6 pF feed-forward capacitor in annexrail_cc joins the divider's 1.1 pF from the
   divider's top to FB. Its zero and pole sit near the light-load crossover. In PREP and WAKE its lower plate is
@@ -215,7 +215,7 @@ over the drain. At tt the rail rises to 1.245 V as the load stops, and the clamp
 | annexrail_ea | VIN VSS VREF FB OUT IB EN | folded cascode, lvt PMOS pair, NMOS cascoded sinks, lvt cascode mirror |
 | annexrail_cc | G VOUT VSENSE FB VREF VIN VSS PASS_EN PRESET | 4 pF MIM in series with 16 kohm of res_high_po; 3.6 pF feed-forward from VSENSE to FB in ACTIVE and DRAIN, parked on VREF otherwise |
 | annexrail_div | VOUT FB FBW VSS EN FBO | 88 res_high_po units of 2.85 x 15 um, FBO at unit 43, FB at unit 44, FBW at unit 45, 1.1 pF feed-forward MIM, foot switch |
-| annexrail_pass | VIN VSS G VOUT PASS_EN PRESET IB IA FBO VREF IBO OVER | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp raised in ACTIVE, 1/800 sense replica feeding the amplifier's bias (IA), overshoot detector (OVER), 9 uA active bleed |
+| annexrail_pass | VIN VSS G VOUT PASS_EN PRESET IB IA FBO VREF IBO OVER | 1.2 mm pfet_g5v0d10v5, gate pull-up, preset replica and clamp raised in ACTIVE, 1/1000 sense replica feeding the amplifier's bias (IA), overshoot detector (OVER), 9 uA active bleed |
 | annexrail_wake | VIN VSS VOUT FBW VREF IB EN G | thin pfet_01v8 segment, current-limit replica, two-stage stop comparator with 2.5 mV of hysteresis, gate switches, hand-over sink on G |
 | annexrail_clamp | VIN VSS VOUT IB PASS_EN | native NMOS follower on a stack, nanoamp trim loop held at its largest-load end while PASS_EN is high, 0.26 uA bleed and a leakage bleed |
 | annexrail_cout | VOUT VSS | four 5 pF MIM units |

@@ -7,8 +7,8 @@ zero of Cc and Rz (2.5 MHz). The landed loop read 40.4 degrees at ss_cold and 42
 costs quiescent current.
 
 The amplifier's bias follows the pass current. Its base mirror in annexrail_bias gives 3 uA instead of 10 uA, and
-a 1/800 replica of the pass device in annexrail_pass (XMSENSE) adds its current to IB_EA, so the amplifier runs
-near 6 uA at 2 mA. At light load its transconductance, and so the crossover, drop by about three. At 2 mA the
+a 1/1000 replica of the pass device in annexrail_pass (XMSENSE) adds its current to IB_EA, so the amplifier runs
+near 5 uA at 2 mA. At light load its transconductance, and so the crossover, drop by about three. At 2 mA the
 crossover stays near 10 MHz, where the margin is set by the amplifier's mirror pole. The boost in PREP and WAKE
 was resized (2.6:1) so that the boosted bias stays near 30 uA.
 
@@ -17,8 +17,13 @@ the top leg in ACTIVE and DRAIN. Its zero and pole sit near 0.35 and 0.7 MHz, at
 and WAKE its lower plate is parked on VREF, which is where FB sits in regulation, so closing the switch at the end
 of WAKE barely moves FB.
 
-Quiescent current at 0.1 mA fell from 74.7 uA to about 46 uA (iq bench, tt), because the amplifier now idles at
+Quiescent current at 0.1 mA fell from 74.7 uA to about 43 uA (iq bench, tt), because the amplifier now idles at
 a third of its old bias.
+
+The crossing corner ss_hot_lv (ss, 1.62 V, 85 C, res and cap high) still reads about 42 degrees with no load in
+the CI configuration of the crossing corners, against 40.2 degrees before this work, and stays open. At
+ss_cold_hv the 2 mA margin fell to 43.5 degrees with a 1/800 sense replica; the 1/1000 replica brings it back
+to 47 degrees, at the cost of about a degree at tt with no load.
 
 ## Failures on the way
 
@@ -31,6 +36,7 @@ a third of its old bias.
 - A bleed that followed the load (100 times what was left of 0.3 uA after the sense replica's copy) raised the
   no-load pass current to 25 uA, but its own transconductance raised the loop gain as well, and the margin moved
   by less than 2 degrees.
+- A third 30 um feed-forward unit gave no more margin at tt with no load and cost 5 degrees at ss_cold, 2 mA.
 - Two 30 um feed-forward units first went into the divider itself. The loop met 48 degrees, but during the wake
   the rail charges at 2 to 3 V/us and the larger capacitor made FBW lead the rail by some 70 mV, so the thin
   segment stopped near 1.03 V and fired six to eight times. t_wake read 1.10 to 1.12 us at tt. The switched
