@@ -200,7 +200,8 @@ and plots their output, and doc/plot_layout.py renders the layouts.
 
 model/annexrail_model.sv gives VOUT as a real value from the load current, VIN, VREF and the four controls, for the
 sensor chip's own simulations. Its parameters are measured at one corner by model/extract.py, which runs block
-decks (divider, pass device, amplifier, its transconductance, the capacitors, the clamp and the thin segment) and
+decks (divider, pass device, amplifier, its transconductance, the capacitors, the clamp, the standby draw and the
+thin segment) and
 writes a file that the model reads at time zero through `+model_params=FILE`:
 
 ```
@@ -208,7 +209,8 @@ SIGNOFF_HEADER=corner.spice SIGNOFF_NETLIST=cells.spice SIGNOFF_VDD=1.8 python3 
 ```
 
 In ACTIVE the model solves VOUT = (VREF + offset + (G - G_ref) / gain) / beta, with G the gate voltage at which the
-pass device carries the load, the divider and the bleed, and limits it by the pass device's dropout. In STANDBY and
-PREP the rail settles to the clamp's level less its slope times the load. In WAKE the thin segment's current charges
+pass device carries the load, the divider and the bleed, and limits it by the pass device's dropout. The clamp only
+sources, so in STANDBY and PREP a rail above its level falls through the load and what the blocks draw in standby
+(the standby-draw deck), and a rail at or below it settles to the clamp's level less its slope times the load. In WAKE the thin segment's current charges
 the rail's capacitance up to the stop, and then the loop settles to its level with one pole at its crossover. The
 model's DC output agrees with the transistors within 0.62 mV at every corner (model bench), against the 5 mV that the specification allows.
