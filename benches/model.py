@@ -72,12 +72,16 @@ def run_model_entry(folder, parameters, vin, load):
     return parse_model_rail(output, returncode)
 
 
+class EntryMissed(extract.SimulationError):
+    """The entry run ran, but its rail was not where the comparison needs it."""
+
+
 def run_regulator_entry(folder, header, netlist, load):
     """The transistor rail from the entry deck, and the time at which PASS_EN fell."""
     output = extract.simulate(extract.prepare("entry.sp", folder, header, netlist, {"iload": load}))
     found = extract.figures(output, ("pass_fall", "rail_at_fall"))
     if not ACTIVE_LOW <= found["rail_at_fall"] <= ACTIVE_HIGH:
-        raise extract.SimulationError(f"rail at {found['rail_at_fall']:.4f} V when PASS_EN fell, not in regulation")
+        raise EntryMissed(f"rail at {found['rail_at_fall']:.4f} V when PASS_EN fell, not in regulation")
     return extract.read_table(pathlib.Path(folder) / "entry_rail.txt"), found["pass_fall"]
 
 
@@ -87,7 +91,7 @@ def window_entry(rows, start, low=WINDOW_LOW, high=WINDOW_HIGH):
     if len(after) < 2:
         raise extract.SimulationError("no rail samples after PASS_EN fell")
     if not low <= after[-1][1] <= high:
-        raise extract.SimulationError(f"rail at {after[-1][1]:.4f} V at the end, outside the window")
+        raise EntryMissed(f"rail at {after[-1][1]:.4f} V at the end, outside the window")
     outside = [index for index, (_, vout) in enumerate(after) if not low <= vout <= high]
     if not outside:
         return 0.0
@@ -133,11 +137,21 @@ def main():
         transistor_rows = run_regulator(folder, header, netlist)
         error_mv, worst_load = largest_difference(model_rows, transistor_rows, COMPARE_LOADS)
         vout_1ma = at_load(model_rows, 1e-3)
+    except (KeyError, extract.SimulationError, OSError, subprocess.SubprocessError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
 
+    # A rail that is out of regulation or out of the window spoils only the entry comparison, so the DC figures
+    # still count and model_entry_pct reads 1000, which no row takes.
+    try:
         model_entry = window_entry(run_model_entry(folder, parameters, vdd, ENTRY_LOAD), 0.0)
         transistor_rail, pass_fall = run_regulator_entry(folder, header, netlist, ENTRY_LOAD)
         transistor_entry = window_entry(transistor_rail, pass_fall)
         entry_pct = entry_difference_pct(model_entry, transistor_entry)
+    except EntryMissed as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        model_entry = transistor_entry = float("nan")
+        entry_pct = 1000.0
     except (KeyError, extract.SimulationError, OSError, subprocess.SubprocessError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

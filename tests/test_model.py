@@ -218,3 +218,9 @@ def test_entry_difference_known_answer_in_either_order():
     assert model_bench.entry_difference_pct(2.5e-6, 2.0e-6) == pytest.approx(25.0)
     with pytest.raises(extract.SimulationError):
         model_bench.entry_difference_pct(2.0e-6, 0.0)
+
+
+def test_rail_left_outside_the_window_is_an_entry_miss():
+    rows = [(0.0, 1.2), (1e-6, 1.1), (2e-6, 1.05)]
+    with pytest.raises(model_bench.EntryMissed):
+        model_bench.window_entry(rows, 0.0)

@@ -156,25 +156,25 @@ target of 12 mV (vout_1ma_12mv) is missed by 1.5 mV, see the note on the 12 mV a
 | Cell | Area | Source |
 |---|---|---|
 | annexrail_ea | 5556 um2 | drawn (layout/annexrail_ea.tcl) |
-| annexrail_div | 8453 um2 | drawn (layout/annexrail_div.tcl) |
-| annexrail_pass | 8980 um2 | estimate |
-| annexrail_cout | 17360 um2 | estimate |
-| annexrail_cc | 3700 um2 | estimate |
+| annexrail_div | 8619 um2 | drawn (layout/annexrail_div.tcl) |
+| annexrail_pass | 12210 um2 | estimate |
+| annexrail_cout | 17710 um2 | estimate |
+| annexrail_cc | 7090 um2 | estimate |
 | annexrail_wake | 2300 um2 | estimate |
-| annexrail_clamp | 1510 um2 | estimate |
-| annexrail_bias | 1350 um2 | estimate |
+| annexrail_clamp | 8870 um2 | estimate |
+| annexrail_bias | 1610 um2 | estimate |
 | annexrail_seq | 3600 um2 (60 x 60 um die, 120 cells besides fill) | flow |
-| Total | about 52800 um2 | |
+| Total | about 67600 um2 | |
 
 The estimates come from doc/estimate_area.py, run on the netlists committed with this datasheet as
 
 ```
-python3 doc/estimate_area.py --drawn annexrail_ea=5556 annexrail_div=8453 annexrail_pass annexrail_cout annexrail_cc annexrail_wake annexrail_clamp annexrail_bias
+python3 doc/estimate_area.py --drawn annexrail_ea=5556 annexrail_div=8619 annexrail_pass annexrail_cout annexrail_cc annexrail_wake annexrail_clamp annexrail_bias
 ```
 
 It adds up each cell's device footprints (a transistor's gate plus
 0.5 um of diffusion each side, a capacitor plate plus 0.5 um all round, a resistor body plus 1 um heads) and scales
-transistors by 4.60 and passives by 1.67, the two factors that turn the drawn amplifier's and divider's footprints
+transistors by 4.60 and passives by 1.70, the two factors that turn the drawn amplifier's and divider's footprints
 into their drawn areas.
 
 ## Curves
