@@ -228,7 +228,7 @@ in ACTIVE and ramps the load down over the drain. With 20 uA left the rail rises
 and is inside the retention window 3.6 to 4.2 us after SLEEP rose (t_window_us, CI run at the three corners). With no
 load at all the clamp's trim loop and its 0.26 uA bleed take the rail into the window slowly: 25 us at ff_hot, where
 the leakage bleed is largest, and longer than the 30 us run at tt and ss_cold, where the rail is still near 1.20 V at
-the end (about 219 us at tt in a longer run, see the standby current note).
+the end, and no longer run is part of CI.
 
 ## Blocks
 
