@@ -120,8 +120,8 @@ and release work, and says which rows ran; it has not been run again with the pr
 regulator's configurations stay open in signoff/pending with their figures (thin_offset, ea_swing, release_offsets,
 light_load_offsets_high, and phase_margin_light at the crossing corners), so their runs end SIGNOFF OPEN. Only a
 last line of SIGNOFF PASS is signed off. The [datasheet](doc/datasheet.md) gives the characteristics, the error
-budget, the area and the main curves; its electrical table has not been redone from this run yet and still gives the
-figures of the run before the light-load and release work.
+budget, the area and the main curves; its electrical table is taken from the same run, and its curves and error
+budget were not drawn again after the light-load and release work.
 
 ## Getting started
 
@@ -224,8 +224,8 @@ If SLEEP falls again during the drain, the sequencer goes straight back to ACTIV
 with no wake-up. Like every SLEEP edge, the fall reaches the state register one edge later, so it must come before
 the drain's last cycle. A fall in that last cycle ends in STANDBY for one cycle and a fresh PREP and WAKE follow, and
 a fall in the cycle where EA_EN alone is still high drops EA_EN for one cycle before the wake-up. As an example, the standby_entry bench starts from 2 mA
-in ACTIVE and ramps the load down over the drain. With 20 uA left the rail rises to at most 1.243 V as the load stops
-and is inside the retention window 3.6 to 4.2 us after SLEEP rose (t_window_us, CI run at the three corners). With no
+in ACTIVE and ramps the load down over the drain. With 20 uA left the rail rises to at most 1.241 V as the load stops
+and is inside the retention window 3.6 to 4.1 us after SLEEP rose (t_window_us, CI run at the three corners). With no
 load at all the clamp's trim loop and its 0.26 uA bleed take the rail into the window slowly: 25 us at ff_hot, where
 the leakage bleed is largest, and longer than the 30 us run at tt and ss_cold, where the rail is still near 1.20 V at
 the end, and no longer run is part of CI.

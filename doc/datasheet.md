@@ -73,7 +73,7 @@ WAKE.
 | 0 to 6 | 6 cycles | 0.900 us at most, 0.918 us with a clock 2 % slow (extracted, wake_ready bench) |
 | 7 to 15 | WAKE_CYCLES cycles | 100 ns more for each cycle above 6 |
 
-The rail reaches 1.164 V and stays there within 0.618 us of the SLEEP edge, and peaks at 1.223 V at most
+The rail reaches 1.164 V and stays there within 0.738 us of the SLEEP edge, and peaks at 1.220 V at most
 (extracted, wake bench, 0 and 20 uA). The sequencer's own bench checks every WAKE_CYCLES from 0 to 15 against the model:
 THIN_EN lasts max(WAKE_CYCLES, 6) cycles after one cycle of PREP, and the model's rail is at least 1.164 V at READY
 and never above 1.26 V (seq bench, 0 failed checks, and 0 unknown outputs in the reset test).
@@ -87,50 +87,58 @@ The clamp carries at most 20 uA, so the SRAM has to stop drawing before the pass
 3. PASS_EN, PRESET and THIN_EN fall together, and EA_EN one cycle later.
 
 A SLEEP fall that reaches the state register during the drain returns to ACTIVE with no wake-up. From 2 mA with the
-load ramped over the drain to 20 uA or to nothing, the rail stays between 0.861 V (ss_cold, 20 uA) and 1.2587 V
-(ff_hot, no load) (extracted, standby_entry bench). With 20 uA it is back in the retention window 3.8 to 3.9 us after
-SLEEP rose. With no standby load at all, the rail falls through the clamp's 2 uA bleed alone and
-takes 28.4 to 34.3 us to get below 1.0 V.
+load ramped over the drain to 20 uA or to nothing, the rail stays between 0.880 V (ff_hot, 20 uA) and 1.2526 V
+(ss_cold, no load) (extracted, standby_entry bench). With 20 uA it is back in the retention window 3.6 to 4.1 us after
+SLEEP rose. With no standby load at all, the rail falls through the clamp's 0.26 uA bleed and its leakage bleed, and
+takes 25 us at ff_hot and more than the bench's 30 us at tt and ss_cold to get below 1.0 V.
 
 ## Electrical characteristics
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output voltage | 1 mA, 30 mismatch samples, min and max at the mean -3 and +3 sigma | 1.1865 | 1.1999 | 1.2133 | V | extracted (dc_1ma) |
+| Output voltage | 1 mA, 30 mismatch samples, min and max at the mean -3 and +3 sigma | 1.1874 | | 1.2104 | V | extracted (dc_1ma) |
 | Output error, whole circuit | after power-up, retention, wake-up and 1 mA | | 0.87 | 1.21 | mV | extracted (func) |
 | Load regulation | 0.1 to 2 mA, no mismatch | 0.41 | 0.61 | 1.44 | mV | extracted (model bench, transistor sweep) |
-| Amplifier offset, sigma | 30 mismatch samples | | 2.18 | | mV | extracted (dc_1ma) |
+| Amplifier offset, sigma | 30 mismatch samples | | 1.78 | | mV | extracted (dc_1ma) |
 | Amplifier gain at 1 kHz | amplifier alone, 8 pF on its output for the pass gate | 62.9 | 64.0 | 64.1 | dB | cell (ea_gain) |
 | Divider ratio FB/VOUT | 30 mismatch samples, min and max at the mean -3 and +3 sigma | 0.49952 | 0.50021 | 0.50095 | | cell (div_ratio) |
-| Phase margin | 0.1 and 2 mA | 56.2 | 64.8 (2 mA), 81.7 (0.1 mA) | 107.7 | deg | extracted (loop) |
-| Undershoot | load step 0.1 to 2 mA in 1 us | 26.3 | 33.0 | 42.7 | mV | extracted (step) |
-| Supply rejection | 10 kHz, 1 mA | 47.2 | 47.4 | 47.4 | dB | extracted (psrr) |
-| Quiescent current | active, input less load | | 74.7 | | uA | extracted (iq, typical only) |
-| Standby current | input less load, 27 C | | 4.51 | | uA | extracted (retention, typical only) |
-| Retention level | standby, 0 and 20 uA | 0.862 | 0.866 (20 uA), 0.940 (0 uA) | 0.972 | V | extracted (retention) |
-| Retention level with mismatch | 30 samples, min and max at the mean -3 and +3 sigma | 0.831 | | 0.996 | V | extracted (retention) |
-| Wake-up time to 1.164 V | from the SLEEP edge, 0 and 20 uA | 0.465 | 0.502, 0.522 | 0.618 | us | extracted (wake) |
-| Wake-up peak | 0 and 20 uA | 1.211 | 1.215, 1.215 | 1.223 | V | extracted (wake) |
-| Wake-up input current peak | 0 and 20 uA | 1.24 | 1.80, 1.80 | 2.11 | mA | extracted (wake) |
-| Wake-up time with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 0.418 | | 0.907 | us | extracted (wake_offsets) |
-| Wake-up peak with offsets | the same runs | 1.193 | | 1.238 | V | extracted (wake_offsets) |
+| Phase margin | 0.1 and 2 mA | 56.4 | | 100.1 | deg | extracted (loop) |
+| Phase margin at light load | 0 and 20 uA | 45.8 | | 60.2 | deg | extracted (loop) |
+| Release peak | 2 mA to 0.1 mA or to 0 in 1 us | 1.224 | | 1.241 | V | extracted (release) |
+| Output with no load | 30 mismatch samples, min and max at the mean -3 and +3 sigma | 1.1867 | | 1.2147 | V | extracted (dc_noload) |
+| Undershoot | load step 0.1 to 2 mA in 1 us | | | 55.0 | mV | extracted (step) |
+| Supply rejection | 10 kHz, 1 mA | 43.8 | | | dB | extracted (psrr) |
+| Quiescent current | active, input less load, 0.1 and 2 mA | | 43.1, 64.8 | | uA | extracted (iq, typical only) |
+| Standby current | input less load, 27 C, 0 and 20 uA | | 1.95, 1.97 | | uA | extracted (retention, typical only) |
+| Retention level | standby, 0 and 20 uA | 0.881 | | 0.924 | V | extracted (retention) |
+| Retention level with mismatch | 30 samples, min and max at the mean -3 and +3 sigma | 0.863 | | 0.942 | V | extracted (retention) |
+| Wake-up time to 1.164 V | from the SLEEP edge, 0 and 20 uA | 0.489 | | 0.738 | us | extracted (wake) |
+| Wake-up peak | 0 and 20 uA | 1.204 | | 1.220 | V | extracted (wake) |
+| Wake-up input current peak | 0 and 20 uA | 1.15 | | 2.08 | mA | extracted (wake) |
+| Wake-up time with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 0.357 | | 0.743 | us | extracted (wake_offsets) |
+| Wake-up peak with offsets | the same runs | 1.191 | | 1.242 | V | extracted (wake_offsets) |
 | READY after the SLEEP edge | WAKE_CYCLES 6, clock 100 and 102 ns | 0.899 | 0.900, 0.918 | 0.918 | us | extracted (wake_ready) |
-| Rail fall at READY | load ramped to 2 mA in 1 us from READY | 7.6 | 20.5 to 24.5 | 46.6 | mV | extracted (wake_ready) |
-| Light-load rail after READY | 0.5 to 5 us after READY, 0 and 20 uA | 1.1979 | | 1.2201 | V | extracted (wake) |
-| Hand-over margin | last thin stop before THIN_EN falls | 272 | 371, 392 | 393 | ns | extracted (wake) |
-| Hand-over margin with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 25.1 | | 483 | ns | extracted (wake_offsets) |
-| Stop comparator offset, sigma | 30 mismatch samples | | 1.36 | | mV | schematic (thin_offset) |
-| Rail during standby entry | from 2 mA, load off over the drain | 0.861 | 0.865, 0.948 (low), 1.245, 1.255 (high) | 1.259 | V | extracted (standby_entry) |
+| Rail fall at READY | load ramped to 2 mA in 1 us from READY | 26.8 | | 47.7 | mV | extracted (wake_ready) |
+| Light-load rail after READY | 0.5 to 5 us after READY, 0 and 20 uA | 1.1989 | | 1.2100 | V | extracted (wake) |
+| Hand-over margin | last thin stop before THIN_EN falls | 147 | | 410 | ns | extracted (wake) |
+| Hand-over margin with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 112 | | 546 | ns | extracted (wake_offsets) |
+| Stop comparator offset, sigma | 30 mismatch samples | | 1.70 | | mV | schematic (thin_offset) |
+| Overshoot detector offset, sigma | 30 mismatch samples | | 1.20 | | mV | schematic (over_offset) |
+| Rail during standby entry | from 2 mA, load off over the drain | 0.880 | | 1.2526 | V | extracted (standby_entry) |
 | On-chip output capacitance | MIM array | | 20.1 | | pF | schematic (cout) |
-| Model output at 1 mA | | 1.1988 | 1.1991 | 1.1991 | V | model |
-| Model against transistors | 0.1, 0.3, 0.7, 1.5 and 2 mA | 0.09 | 0.23 | 0.62 | mV | model (model bench) |
+| Model output at 1 mA | | 1.1986 | | 1.1989 | V | model |
+| Model against transistors | 0.1, 0.3, 0.7, 1.5 and 2 mA | 0.03 | | 0.20 | mV | model (model bench) |
 | Sequencer setup slack | slow and fast corners, 5 % derate, 10 MHz | 77.1 | | | ns | flow |
 | Sequencer hold slack | the same | 0.119 | | | ns | flow |
 
+The table comes from the CI run that the project overview's results table names, except the load regulation row,
+which is from the run before the light-load and release work and was not redone; so are the error budget and the
+curves below.
+
 Quiescent and standby current, the amplifier's and the stop comparator's offsets and the output capacitance are
 stated at typical only, as the specification asks. The standby current is above the 1 uA that the specification
-sets as a stretch target. The lowest pass-gate voltage at which
-the amplifier keeps 60 dB of gain is 0.37 to 0.46 V against a project target of 0.32 V (amplifier extracted, ea_swing), so
+sets as a stretch target (three attempts in the standby current note). The lowest pass-gate voltage at which
+the amplifier keeps 60 dB of gain is 0.31 to 0.62 V against a project target of 0.32 V (amplifier extracted, ea_swing), so
 where the heaviest load at the slow corner pulls the gate below that level, the loop has less than 60 dB of amplifier
 gain. The output and load regulation rows above hold all the same. The row stands open in the project's list of
 open items.
