@@ -19,16 +19,16 @@ carries under a nanoampere, so it never winds up far from where it works.
 | stack | XMPSTK, XMPST1/2, XMR, 12 units of 0.5/10 um | 11 nA | VG with no trim, through a narrow native replica (0.42/0.9 um) |
 | trim | XMLIM, XMTRIM | 0 to about 40 nA | PMOS whose gate VC is the amplifier's output, limited by XMLIM |
 | trim amplifier | XMINP/XMINN pair, mirror from OTOP, tail, 3 MIM units of 24 um (about 3.7 pF) to VIN | 23 nA | integrates VOUT - NREF onto VC |
-| start level | XMOTOP2, XMGT, XMGTS, XMTOP | 12 nA | pulls VC from VIN down to about OTOP within 10 to 60 us of power-up |
+| start level | XMOTOP2, XMGT, XMGTS, XMTOP | 12 nA | pulls VC from VIN toward OTOP after power-up |
 | hold | XMHCAS, XMHOLD | 0 | with PASS_EN high, pulls VC to its lowest level (largest trim) |
 | bleed | XMBLEED1/2 on NREF | 0.26 uA | the follower's smallest current |
 | leakage bleed | XMLEAK, XMLEAKD, XMLEAKO | 10 nA at tt, about 0.8 uA at ff_hot | twice the thin segment's off-state leakage |
 
 The top of the amplifier's mirror hangs from OTOP, a diode carrying the amplifier's tail current. XMTRIM has a
-sixteenth of its width, so with VC at OTOP the trim carries about 0.7 nA, and no travel of VC is wasted before the
+sixteenth of its W/L, so with VC at OTOP the trim carries about 0.7 nA, and no travel of VC is wasted before the
 trim begins. The lowest output is set by the PMOS cascodes XMCAS and XMHCAS on IB. The loop capacitor sits between
-VC and VIN. At power-up VC therefore starts at VIN, and the amplifier's 5 nA alone would need some 300 us to bring
-it down to OTOP, so XMTOP does that from its own gate level.
+VC and VIN. At power-up VC therefore starts at VIN, and the amplifier's tail current alone would need some 300 us
+to bring it down to OTOP, so XMTOP helps from its own gate level.
 
 The thin segment's 80 um of pfet_01v8 leaks about 0.34 uA into the rail at ff_hot (retention deck with each block's
 supply and output fed through its own 0 V source, schematic). A fixed bleed above that would cost 0.4 uA or more
@@ -77,9 +77,11 @@ IBIAS).
 
 ## Attempts
 
-Each attempt was run with `signoff sim` on the retention, retention_mismatch (30 samples), standby_entry and wake
-benches at tt, ss_cold and ff_hot with 0 and 20 uA. The amplifier and divider are extracted in every run and the
-other blocks are schematics.
+Every figure below comes from `signoff sim` at tt, ss_cold and ff_hot with 0 and 20 uA, unless a corner is named.
+The amplifier and divider are extracted in every run and the other blocks are schematics. Attempt 1 was run on the
+retention bench with and without mismatch (30 samples) and on the standby_entry and wake benches. Attempts 2 and
+3 change only bias that the wake needs, so the clamp's level does not move, and they were run as their sections
+say.
 
 ### Attempt 1: trim loop, leakage bleed, smaller clamp bias
 
@@ -89,5 +91,89 @@ other blocks are schematics.
 | retention | 0.8 to 1.0 V | 0.881 to 0.924 V | ff_hot 20 uA, ss_cold 0 |
 | retention drift over the last 10 us | | at most 0.13 mV | ss_cold, 0, one sample |
 | retention_mismatch, 3 sigma | 0.8 to 1.0 V | 0.857 to 0.941 V (sigma 6.6 to 7.2 mV) | ff_hot 20 uA, ss_cold 0 |
+| wake_time | at most 1 us | 0.618 us | ss_cold, 0 |
+| wake_overshoot | at most 1.26 V | 1.2250 V | ff_hot, 0 |
+| handover | at least 100 ns | 272 ns | ss_cold, 0 |
+| light_load_high | 1.176 to 1.224 V | 1.2198 V | ff_hot, 20 uA |
+| light_load_low | 1.176 to 1.224 V | 1.1981 V | ss_cold, 0 |
+| entry_low | at least 0.8 V | 0.899 V | ff_hot, 20 uA |
+| entry_high | at most 1.26 V | 1.2586 V | ff_hot, 0 |
 
-The wake and entry rows of this attempt are in the section on its wake and entry runs below.
+Every row holds. The entry peak is the release overshoot of the regulator before PASS_EN falls and did not move.
+With 20 uA the follower catches the falling rail at 0.90 to 0.95 V and the rail is inside the window 3.8 to 4.3 us
+after SLEEP rises. With no load the rail is left near 1.25 V by the release and falls through the 0.26 uA bleed
+alone, about 1.1 mV/us at tt, while the held trim keeps the follower off above 1.1 V. The function, quiescent
+current and loop benches at tt read 0.87 mV, 72.2 uA (2.5 uA less than before) and 64.4 deg at 0.1 mA. The wake
+bench was also run with SLEEP falling 3 ns before a clock edge, the synchronizer's fast phase, at ff_hot. It reads
+1.2250 and 1.2198 V of peak at 0 and 20 uA. This design is the one in the netlists.
+
+### Attempt 2: keep-alive and preset replica from EA_EN
+
+The amplifier's keep-alive (XMEAKEEP) and the preset replica's mirror (XMPRESET) were each put behind an NMOS
+switch on EA_EN, so they start with PREP. This needs no new signal. The retention bench at tt reads 0.389 uA with
+no load and 0.408 uA with 20 uA, so the stretch row would be met. The wake bench holds at tt and ss_cold (t_wake
+0.57 to 0.66 us, peak at most 1.214 V) but peaks at 1.305 V at ff_hot with 0 and 20 uA, above the 1.26 V limit.
+
+The two switches were then tried one at a time at ff_hot. With only the keep-alive switched the peak is 1.353 V.
+With only the replica switched every wake row holds at ff_hot (peak 1.2263 V, handover 326 ns), so the replica's
+0.28 uA could start at PREP. That change alone leaves 1.67 uA and was not run at the other corners.
+
+### Attempt 3: amplifier bias and replica from SLEEP's fall
+
+The keep-alive was removed, and the amplifier's full 10 uA mirror and the replica's mirror were switched on by the
+inverse of SLEEP as well as by EA_EN, so they start when SLEEP falls, ahead of PREP by the synchronizer's delay.
+This needs SLEEP as a new input of annexrail and of annexrail_bias. It was run in a copy of the project with that
+port added to the wake, standby_entry and retention decks, and is not in the netlists.
+
+| row | worst | where |
+|---|---|---|
+| standby_current (stretch) | 0.408 uA (0.389 uA with no load) | tt, 20 uA |
+| wake_time | 0.621 us | ss_cold, 0 |
+| wake_overshoot | 1.2265 V | ff_hot, 0 |
+| handover | 269 ns | ss_cold, 0 |
+| light_load_high and light_load_low | 1.1974 to 1.2203 V | ff_hot, 20 uA |
+| entry_low and entry_high | 0.899 to 1.2590 V | ff_hot |
+
+The bench lets SLEEP fall 3 ns after a clock edge, which gives the amplifier about 200 ns of bias before EA_EN.
+When SLEEP falls 3 ns before a clock edge the lead is about 100 ns, and the ff_hot peak is 1.2644 V at 0 and
+1.2650 V at 20 uA, above the limit (tt holds at 1.2157 V). The attempt therefore fails at one phase of SLEEP.
+
+## Why the 1 uA row is still missed
+
+With the trim loop the clamp draws 0.39 uA, and everything else in standby is bias kept for the wake. The
+amplifier's keep-alive costs 1.28 uA because annexrail_ea multiplies its 0.2 uA about 6.4 times in its mirrors, and
+the amplifier cannot start from zero at EA_EN. Its tail node falls by some 0.5 V and kicks FB through the input
+pair's gate capacitance, and its sink bias needs a few hundred nanoseconds to charge, so FB lags the rail and the
+thin comparator overshoots (attempt 2, 1.35 V at ff_hot). Starting the bias at SLEEP's fall (attempt 3) fixes this
+when the lead is 200 ns but not when it is 100 ns. A guaranteed lead would need the sequencer to hold off PREP by
+a cycle after a request, which changes its outputs' timing and the wake time, or an amplifier whose bias nodes
+start without a kick, which means redrawing annexrail_ea. Each of these, with the replica started at PREP, would
+bring the standby current near 0.4 uA.
+
+## Failures on the way
+
+The first stack put a full native unit as the replica with 1 nA through it. A diode-connected native device at
+that current sits at a VGS near zero, where it is in triode, while the follower sees 0.9 V across it. VG came out
+54 mV above the no-load need at tt, so the loop, which can only add, had nothing to do and VOUT sat above NREF. The
+replica is now a 0.42/0.9 um native device and the stack's composite carries a fifth of the reference current.
+
+With the loop capacitor on VIN, VC started at VIN after power-up and the amplifier's 5 to 10 nA took some 300 us to
+bring it to the level where the trim begins. Splitting the capacitor to VSS fixed tt but left a dead zone at
+ss_cold, because the split does not track the PMOS threshold. XMTOP, fed from its own gate level, pulls VC down
+toward OTOP, and with it the rail settles within 1 mV by about 250 us. Its gate node first used 16/4 um devices,
+whose gate capacitance on a 12 nA branch held it near VIN for 30 us, so that branch now uses 1 um lengths.
+
+The loop gain read 6 dB at 10 Hz at tt with no load. The amplifier's output stood 42 mV under OTOP, where the
+mirror's output device is in triode, because the trim at rest was within a factor of three of the no-load trim.
+OTOP's diode was made sixteen times wider than XMTRIM at a shorter length, which moves the no-load point about 90 mV
+under OTOP, and the gain at 10 Hz rose to 19 to 37 dB.
+
+The first 30-sample run read a retention sigma of 16 to 17 mV. NREF itself varied by 15.9 mV, through the mismatch
+of the small PMOS mirror devices that feed the reference composite. The mirror devices are now 16 um long, and the
+sigma is 6.6 to 7.2 mV.
+
+## Runs outside CI
+
+The retention bench was run at the six crossing corners of the crossings configuration, 0 and 20 uA, no mismatch.
+The level reads 0.878 V (ff_hot_lv, 20 uA) to 0.928 V (ss_cold_hv, 0), and the drift over the last 10 us is under
+0.07 mV everywhere.
