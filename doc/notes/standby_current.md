@@ -116,7 +116,9 @@ no load and 0.408 uA with 20 uA, so the stretch row would be met. The wake bench
 
 The two switches were then tried one at a time at ff_hot. With only the keep-alive switched the peak is 1.353 V.
 With only the replica switched every wake row holds at ff_hot (peak 1.2263 V, handover 326 ns), so the replica's
-0.28 uA could start at PREP. That change alone leaves 1.67 uA and was not run at the other corners.
+0.28 uA could start at PREP. That change alone leaves 1.67 uA and was not run at the other corners. It is not in
+the netlists, because a replica started at PREP shortens the hand-over (ss_cold, 0 uA, 272 ns in attempt 1 and
+225 ns in attempt 2), and handover_offsets holds by only 25 ns today.
 
 ### Attempt 3: amplifier bias and replica from SLEEP's fall
 
@@ -161,7 +163,7 @@ With the loop capacitor on VIN, VC started at VIN after power-up and the amplifi
 bring it to the level where the trim begins. Splitting the capacitor to VSS fixed tt but left a dead zone at
 ss_cold, because the split does not track the PMOS threshold. XMTOP, fed from its own gate level, pulls VC down
 toward OTOP, and with it the rail settles within 1 mV by about 250 us. Its gate node first used 16/4 um devices,
-whose gate capacitance on a 12 nA branch held it near VIN for 30 us, so that branch now uses 1 um lengths.
+whose gate capacitance on a 12 nA branch held GT high for some 30 us, so that branch now uses 1 um lengths.
 
 The loop gain read 6 dB at 10 Hz at tt with no load. The amplifier's output stood 42 mV under OTOP, where the
 mirror's output device is in triode, because the trim at rest was within a factor of three of the no-load trim.
@@ -177,3 +179,7 @@ sigma is 6.6 to 7.2 mV.
 The retention bench was run at the six crossing corners of the crossings configuration, 0 and 20 uA, no mismatch.
 The level reads 0.878 V (ff_hot_lv, 20 uA) to 0.928 V (ss_cold_hv, 0), and the drift over the last 10 us is under
 0.07 mV everywhere.
+
+The standby_entry deck was run to 400 us at tt with no load. The rail enters the window 219 us after SLEEP rises,
+where it took about 30 us with the 2 uA bleed. Because the trim has come down by then, the follower catches the
+rail only at 0.873 V, and the loop brings it back to the retention level afterwards.
