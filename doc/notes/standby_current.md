@@ -2,7 +2,7 @@
 
 In standby the rail is held by a native NMOS source follower (20 units of nfet_03v3_nvt, 5/0.9 um) whose gate VG
 is set by a stack, as before. What is new is a slow loop that trims the stack. A small amplifier compares VOUT
-with a reference level NREF and adds a current of at most about 40 nA into the stack, which raises VG. The stack
+with a reference level NREF and adds a current of at most about 32 nA into the stack, which raises VG. The stack
 alone puts VG below the no-load level at every corner, so the trim only ever adds. The follower still catches the
 rail on its own at standby entry, and the loop only moves the level afterwards, over tens of microseconds.
 
@@ -17,7 +17,7 @@ carries under a nanoampere, so it never winds up far from where it works.
 | bias | XMPIB, XMPCAS | 19 nA (IB_CLAMP) | PMOS mirror gate BP, and IB one diode drop lower as the amplifier's lowest output level |
 | reference | XMPREF, 12 units of 0.5/10 um | 48 nA | NREF, 0.88 to 0.92 V over the corners |
 | stack | XMPSTK, XMPST1/2, XMR, 12 units of 0.5/10 um | 11 nA | VG with no trim, through a narrow native replica (0.42/0.9 um) |
-| trim | XMLIM, XMTRIM | 0 to about 40 nA | PMOS whose gate VC is the amplifier's output, limited by XMLIM |
+| trim | XMLIM, XMTRIM | 0 to about 32 nA | PMOS whose gate VC is the amplifier's output, limited by XMLIM |
 | trim amplifier | XMINP/XMINN pair, mirror from OTOP, tail, 3 MIM units of 24 um (about 3.7 pF) to VIN | 23 nA | integrates VOUT - NREF onto VC |
 | start level | XMOTOP2, XMGT, XMGTS, XMTOP | 12 nA | pulls VC from VIN toward OTOP after power-up |
 | hold | XMHCAS, XMHOLD | 0 | with PASS_EN high, pulls VC to its lowest level (largest trim) |
@@ -183,3 +183,12 @@ The level reads 0.878 V (ff_hot_lv, 20 uA) to 0.928 V (ss_cold_hv, 0), and the d
 The standby_entry deck was run to 400 us at tt with no load. The rail enters the window 219 us after SLEEP rises,
 where it took about 30 us with the 2 uA bleed. Because the trim has come down by then, the follower catches the
 rail only at 0.873 V, and the loop brings it back to the retention level afterwards.
+
+## Trim limit after the light-load work
+
+With the regulator's release and detector changes merged, the model bench's entry run at ss_cold with 20 uA read
+0.992 V at 4 to 5 us after PASS_EN fell, then 1.0045 V at 11 us, above the window: the trim, held at its largest
+value while PASS_EN was high, set the follower's level at 20 uA above 1.0 V there. XMLIM went from 10 um to 8 um
+(about 32 nA), and the same run then stayed in the window (model_entry 3.5 % at ss_cold). The standby_entry and
+retention benches still met their rows at the three corners, with retention 0.881 to 0.924 V (`signoff sim`,
+amplifier and divider extracted, other blocks schematic).
