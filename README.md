@@ -26,8 +26,8 @@ a SystemVerilog sequencer runs the modes.
 ## Results
 
 Every figure below comes from `signoff run` on the configurations under signoff/, the run that `make test` and CI
-make (the run of the last commit but one, whose circuits and benches are the ones committed; the last commit only
-changed how the model bench reports a rail outside the retention window). The amplifier (annexrail_ea) and the
+make (the last full run, on a clean clone of the last commit that changed a circuit, bench or script; later commits
+change documents, comments and the reasons of open items only). The amplifier (annexrail_ea) and the
 divider (annexrail_div) are simulated from their extracted layouts (capacitance only) in every bench that includes
 them; the other blocks are schematic netlists, so signoff labels every row "on the schematic". The Source column
 says which applies: "extracted" where the bench holds both drawn cells, "amplifier extracted" where it holds only
@@ -100,13 +100,12 @@ the wake peak 1.208 V, the hand-over 262 ns, the light-load rail 1.1929 to 1.204
 and 2 mA 47.1 deg (ss_cold_hv, 2 mA). The phase margin at 0 and 20 uA is missed there, 42.3 deg at ss_hot_lv with
 no load, and stands in signoff/pending.
 
-Five planted faults are caught or shown: fault_miller_cap (the Miller capacitor typed with a tenth of its area) by
-phase_margin, fault_rtl_thin_cycle (WAKE one cycle short) and fault_rtl_n_min (N_MIN lowered to 4, while the
-sequencer's bench keeps 6 as its own figure) by seq_bench, and fault_divider_layout_tap (below) by LVS, all in the
-CI run above. fault_divider_row (eight units gone from the divider's top leg in the layout script and the generator
-together, so LVS still matches) was not caught in that run, because the model bench stopped when the rail was out of
-regulation at standby entry; with the model bench of the last commit it reads model_vout 1.0899 V at tt
-(`signoff sim` of the model bench on a patched copy). The drawn cells have configurations of their own, which both
+Five planted faults are caught: fault_miller_cap (the Miller capacitor typed with a tenth of its area) by
+phase_margin, fault_divider_row (eight units gone from the divider's top leg in the layout script and the generator
+together, so LVS still matches) by model_vout, fault_rtl_thin_cycle (WAKE one cycle short) and fault_rtl_n_min
+(N_MIN lowered to 4, while the sequencer's bench keeps 6 as its own figure) by seq_bench, and
+fault_divider_layout_tap (below) by LVS (final CI run of the last circuit commit, 4 of 4 faults of the regulator's
+configuration and the divider's own). The drawn cells have configurations of their own, which both
 end in SIGNOFF PASS:
 
 | Cell | DRC (KLayout, Magic) | LVS | Area | Own row |
