@@ -51,8 +51,8 @@ XMSENSED SENSE SENSE VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.5
 XMSENSEM IA SENSE VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * overshoot detector
-* FBO is the divider tap one unit below FB, so the detector trips at 1.228 V, above the 24 mV window plus its
-* own 3 sigma. OVER boosts the amplifier's bias in annexrail_bias, so that after a load release the amplifier
+* FBO is the divider tap one unit below FB, so the detector trips at 1.228 V, above the 24 mV window. Its low
+* 3 sigma still reaches the highest no-load level at ff_hot (see the overshoot detector note). OVER boosts the amplifier's bias in annexrail_bias, so that after a load release the amplifier
 * slews G up at once instead of at the light-load bias that the pass current asks for.
 XMOREF IBO IBO VIN VIN sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOTAIL OTAIL IBO VIN VIN sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA
@@ -62,11 +62,11 @@ XMOLOADD OMIR OMIR VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58
 XMOLOADO OCO OMIR VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stage trips where the pair balances: the load's W/L against half the tail current
-* It is small, so that OCO is light and the detector answers within some 20 ns.
+* It is small, so that OCO is light and the detector answers within some 100 ns.
 XMOS2N OCO2 OCO VSS VSS sky130_fd_pr__nfet_01v8 L=5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOS2P OCO2 IBO VIN VIN sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
 
-* OVERB = NAND(PASS_EN, OCO2)
+* OVERB = NAND(PASS_EN, OCO2); the SINK names are left from a rail sink that this logic drove once
 XMSINKP1 OVERB PASS_EN VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSINKP2 OVERB OCO2 VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSINKN1 OVERB OCO2 OVERS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
