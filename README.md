@@ -12,14 +12,18 @@ a SystemVerilog sequencer runs the modes.
  VREF ─►┌───────────────┐  G   ┌──────────────────────────┐
    FB ─►│ annexrail_ea  ├─────►│ annexrail_pass            │
         └───────────────┘      │ thick PMOS, gate pull-up, ├──┐
-            ▲                  │ gate preset clamp         │  │
-            │      annexrail_cc (Cc + Rz, G to VOUT)        │  │
-            │      annexrail_wake (thin PMOS, stop at FBW, ─┤
-            │        hand-over sink on G)                   │
-            │      annexrail_clamp (retention follower) ────┼──► VOUT ─► SRAM load, 0.1 to 2 mA ∥ 200 pF
-            │      annexrail_cout (20 pF MIM) ──────────────┘
-        annexrail_div (FB, FBW, feed-forward MIM) ◄── VOUT
- annexrail_bias: IBIAS ─► IB_EA (EA_EN, keep-alive, boost with PRESET), IB_WAKE (PRESET), IB_PRESET, IB_CLAMP
+          ▲   ▲ IB_EA + IA     │ preset clamp, sense       │  │
+          │   └────────────────┤ replica, overshoot        │  │
+          │                    │ detector (FBO) ─► OVER    │  │
+          │                    └──────────────────────────┘  │
+          │        annexrail_cc (Cc + Rz, G to VOUT; switched feed-forward to FB)
+          │        annexrail_wake (thin PMOS, stop at FBW, ─┤
+          │          hand-over sink on G)                   │
+          │        annexrail_clamp (follower, trim loop) ───┼──► VOUT ─► SRAM load, 0.1 to 2 mA ∥ 200 pF
+          │        annexrail_cout (20 pF MIM) ──────────────┘
+        annexrail_div (FB, FBW, FBO, feed-forward MIM) ◄── VOUT
+ annexrail_bias: IBIAS ─► IB_EA (EA_EN, keep-alive, boost with PRESET or OVER), IB_WAKE (PRESET), IB_PRESET,
+                 IB_CLAMP, IB_OVER (EA_EN)
  annexrail_seq: CLK, RST_N, SLEEP, WAKE_CYCLES ─► EA_EN, PASS_EN, PRESET, THIN_EN, READY
 ```
 
