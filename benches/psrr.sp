@@ -15,10 +15,14 @@ XDUT VIN 0 VOUT VREF IBIAS VIN VIN 0 0 annexrail
 ILOAD VOUT 0 1m
 CLOAD VOUT 0 200p
 
-* ngspice drops the AC data unless the measured nodes are saved by name
+* In a .meas line ngspice tries to add vdb() to its save list and warns that it can't parse it, so the
+* figures are measured in a control block on the saved vectors.
 .save v(vout) v(vin)
-.ac dec 20 100 10meg
-.meas ac gain_vout find vdb(vout) at=10k
-.meas ac gain_vin find vdb(vin) at=10k
-.meas ac psrr_db param='gain_vin-gain_vout'
+.control
+ac dec 20 100 10meg
+meas ac gain_vout find vdb(vout) at=10k
+meas ac gain_vin find vdb(vin) at=10k
+let psrr = gain_vin - gain_vout
+echo psrr_db = $&psrr
+.endc
 .end
