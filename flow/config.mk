@@ -21,7 +21,7 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-# The block is about a hundred cells. The die is set by hand so that the met4
+# The block is about a hundred cells. The die is fixed at 60 um so that the met4
 # and met5 straps (27 um pitch) still cross the core.
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4

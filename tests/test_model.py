@@ -140,7 +140,7 @@ def entry_rail(tmp_path, load, params="model_ideal.params", vin=1.8):
 
 
 def expected_entry(load):
-    """Entry time of model_ideal.params by hand: gate step through c_comp, then load, bleed and divider."""
+    """Entry time of model_ideal.params worked out on paper: gate step through c_comp, then load, bleed and divider."""
     capacitance = 200e-12 + 20e-12 + 4e-12
     rail = (0.6 + 0.003) / 0.5
     gate = 1.8 - 0.87 - math.sqrt((load + rail / 160e3 + 9e-6) / 0.03)

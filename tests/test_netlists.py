@@ -75,6 +75,25 @@ def test_offset_top_follows_the_top():
     assert body[0].split()[2:11] == top[0].split()[2:]
 
 
+def test_ammeter_top_follows_the_top():
+    """The quiescent-current bench's copy of the top differs only by its 0 V sources and the pin nets they feed."""
+    top = statements(ROOT / "netlist/annexrail.spice")
+    copy = statements(ROOT / "benches/include/annexrail_ammeters.spice")
+    sources = [line for line in copy if line.startswith("VAM")]
+    assert len(sources) == 14
+    for line in sources:
+        name, plus, minus, value = line.split()
+        assert value == "0" and plus in ("VIN", "VOUT", "IB_EA"), line
+    pins = {line.split()[2]: line.split()[1] for line in sources}
+    body = [line for line in copy if line not in sources]
+    renamed = [" ".join(pins.get(word, word) for word in line.split()) for line in body[1:-1]]
+    assert renamed == top[1:-1]
+    assert body[0].split()[2:] == top[0].split()[2:]
+    for line in body:
+        if line.startswith("X"):
+            assert not {"VIN", "VOUT"} & set(line.split()[1:-1]), f"{line.split()[0]} bypasses the ammeters"
+
+
 def test_loop_top_follows_the_top():
     """The loop bench joins the blocks as the top does, with the loop opened at the divider's top, which the
     active feed-forward capacitor senses too."""

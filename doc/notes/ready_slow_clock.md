@@ -8,7 +8,7 @@ and PREP with six cycles of WAKE took seven more, so READY came 10 periods less 
 The bench itself hid the slow case. SLEEP fell at a fixed 2.003 us, which is 3 ns after an edge only for a 100 ns
 clock. With a 102 ns clock the same time lies 38 ns before an edge, and the same run read a false 0.957 us.
 
-We took the cycle out ahead of WAKE rather than out of WAKE. WAKE stays at N_MIN = 6 cycles, because at ss_cold
+The cycle was taken out ahead of WAKE rather than out of WAKE. WAKE stays at N_MIN = 6 cycles, because at ss_cold
 and 20 uA the thin driver stops only about 30 ns before THIN_EN falls (handover_ns). The synchronizer keeps its first
 flop, and the state, count and control flops act as its second stage. They see the first flop only through the
 next-state logic, which leaves nearly a whole period for it to resolve, as a separate second flop would. PREP now
