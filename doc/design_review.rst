@@ -164,8 +164,9 @@ The cases below were seen in those runs (schematic) or worked out from them.
      - The clamp's mismatch sigma is about 9 mV and the window top is 0.972 V at ff_hot with no load, so 3 sigma
        reaches the 1.0 V limit.
      - risks retention on some chips
-     - None so far. The row reads 0.831 V (ss_cold) to 0.996 V (ff_hot) in the CI run, extracted, so 3 sigma
-       stays 4 mV inside the window's top; the crossing sweep read 0.8308 to 0.9956 V.
+     - None so far. The clamp has since gained its trim loop; the row's figures, extracted, are in the project
+       overview's results table, typed out from the CI run. The crossing sweep, run before the trim loop, read
+       0.8308 to 0.9956 V.
      - row retention_mismatch (retention bench, 30 samples, 3 sigma, every corner, 0 and 20 uA)
    * - D7
      - benches/loop.sp carries its own copy of the top level's wiring, and no test compared it with the top.
@@ -204,8 +205,9 @@ Review of the release
 ---------------------
 
 With every binding row met on the extracted amplifier and divider, the loop, step, release and supply cases were
-run at loads that the rows do not reach, and every figure of the project overview and the datasheet was held
-against the sign-off report. The plan for the next work was then read against the recorded figures (E9 to E13).
+run at loads that the rows do not reach, and the figures of the project overview and the datasheet were compared
+with the sign-off report. That comparison missed several figures, which the next review found (F8). The plan for
+the next work was then read against the recorded figures (E9 to E13).
 Figures in the Fix column come from `signoff sim` runs while designing; the CI figures are in the project
 overview's results table.
 
@@ -299,3 +301,133 @@ overview's results table.
      - budget that didn't add up
      - Budget redone with the parts measured; see note "Standby current and the clamp's trim loop".
      - standby_current (stretch)
+
+Review of the light-load work
+-----------------------------
+
+The load-following bias, the overshoot detector and the clamp's trim loop were read in their netlists and benches.
+The amplifier with the pass block was swept up and down with the rail held, the iq case was run with the
+amplifier's and the detector's offsets, the wake was run with VREF saved, and the figures of the project overview,
+the datasheet, the notes and the open items were compared with the CI run of the landed design. F1 to F10 are the
+findings; G1 to G5 came from a reading of the plan for the work that answers them. Rows and benches named in the
+last column that the circuit work adds are marked as such; until then the case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ff_hot, amplifier +7.5 mV, detector -4.5 mV: OVER stays high in steady regulation and the boost stays on.
+       The supply current less the load read 186.6 uA at 0.1 mA and 208.9 uA at 2 mA in a copy of the iq deck.
+     - power budget broken on some parts
+     - Circuit work on the light-load loop: no static condition may hold a boost on, and any trip is set from its
+       mean and 3 sigma at every corner.
+     - rows idle_after_noload, idle_after_release and idle_after_offsets (supply current less load over the last
+       2 us of dc_noload, release and release_offsets, every corner); idle_after_offsets stands in
+       signoff/pending until the loop work. The loop work adds iq_mismatch.
+   * - F2
+     - With the rail held and FB swept up and then down at tt, G differs by 0.427 V between the sweeps: the
+       1/1000 sense replica closes a regenerative loop through the amplifier's bias. The ea_swing sweep needed
+       gmin stepping at most of its points, ran 25 minutes and read the fold.
+     - regenerative inner loop
+     - ea_swing feeds IA from a fixed current, the replica's current at 2 mA found by the deck in a first run at
+       its corner, and runs in seconds. The replica itself is mended by the loop work.
+     - ea_swing bench and row; the loop work adds a fold bench
+   * - F3
+     - release_offsets_level and the no-load level averaged VOUT over 2 us, so a rail ringing between 1.20 and
+       1.23 V passed; the release's time back inside the window, the no-load drift and one false operating point
+       of the no-load bench were judged by no row.
+     - rows that could not fail
+     - The lowest and the highest VOUT over each window, the time from the release edge's end until the rail is
+       back inside 1.176 to 1.224 V for good, and the drift are rows. The no-load bench starts every sample from a
+       defined state.
+     - rows release_offsets_low, release_offsets_high, vout_noload_low, vout_noload_high, release_settle,
+       release_offsets_settle and vout_noload_drift (every sample); measurement tests of release_measures
+   * - F4
+     - phase_margin_light read 45.8 deg at tt with no load and 42.3 deg at ss_hot_lv before the pass block's
+       wiring is drawn.
+     - no headroom for the drawing
+     - Circuit work on the light-load loop: 50 deg on the schematic at the three corners, 45 deg at the crossing
+       corners.
+     - phase_margin_light and the crossing configuration; stands in signoff/pending at ss_hot_lv
+   * - F5
+     - The wake moves the VREF pin by up to +33.4 / -22.7 mV at ff_hot through the benches' 1 kohm.
+     - shared reference disturbed
+     - Circuit work on the reference and the stop comparator.
+     - the reference work adds vref_kick
+   * - F6
+     - Standby entry with no load at tt and ss_cold: the rail is still near 1.2 V at the end of the bench's
+       37.5 us after SLEEP, and entry_low and entry_high pass on a rail that never entered the window.
+     - standby not reached
+     - Circuit work on standby entry: a sink bounded in time.
+     - the standby work adds entry_time; until then the datasheet states the entry time as run
+   * - F7
+     - The offset benches carry 4.5 mV for the stop comparator, three times its 1.5 mV bar, while its measured
+       sigma is 1.70 mV.
+     - offsets understated
+     - Circuit work on the stop comparator: meet the bar with a larger pair, and carry three times the larger of
+       bar and measured sigma.
+     - thin_offset (stands in signoff/pending), wake_offsets
+   * - F8
+     - The datasheet's output error, model agreement, error budget and load regulation, the crossings note's CI
+       table and several pending reasons did not match the CI run; the quiescent current by block came from a
+       deck that was not committed.
+     - figures that drift
+     - doc/results.py types the results tables of the project overview, the crossings note's CI table and the
+       datasheet's electrical table and error budget out of the run's values.csv, report.json and run logs. The
+       iq bench splits the quiescent current with a 0 V source in every block's VIN and VOUT pin.
+     - CI runs ``doc/results.py --check`` after the sign-off and fails on a difference in the printed digits;
+       tests/test_results.py
+   * - F9
+     - "can't parse" in every psrr log, "singular matrix: check node thinlag" about 200 times across the wake
+       runs, a swing measure that took the first gain crossing, and light_load_measures with no known-answer
+       test. The sign-off passed those runs.
+     - warnings that pass
+     - The psrr bench measures in a control block, the hand-over probe has no algebraic loop, the swing measure
+       asks for 60 dB over a run of points, and both measures have known-answer tests. benches/scan_logs.py fails
+       on either phrase in any run log of the CI run.
+     - measurement tests; the log scan in ``make test``; the 'tool:' row in signoff/pending
+   * - F10
+     - With the amplifier idling at a third of its old bias, a supply step of 0.36 V in 1 us at 0.1 mA moves the
+       rail by 51 to 55 mV.
+     - slow at light load
+     - Circuit work on the light-load loop: a dynamic bias that answers the amplifier's imbalance both ways.
+     - the loop work adds line_step
+   * - G1
+     - At tt with no load the held trim leaves the follower near 1.1 V, so a sink with a knee above 1.0 V leaves
+       the rail above the window or fights the follower in steady standby.
+     - fix that cannot reach its row
+     - A sink bounded in time by the sequencer, with the trim's hold released over the same window.
+     - the standby work's entry_time and model_entry at 0 and 20 uA
+   * - G2
+     - An offset source in series with VREF is nulled by the loop, so a bias keyed to the pair's imbalance would
+       read its idle current whatever the design.
+     - row that cannot fail
+     - The loop work judges the quiescent current with the kit's mismatch, and the rail's ripple at light load.
+     - the loop work adds iq_mismatch and ripple; vout_noload_drift and idle_after_noload already run every
+       mismatch sample
+   * - G3
+     - Rows on the overshoot detector's idle output and trip, and offsets carried at 3 sigma of the measured
+       spread, were planned in the checks work, while the loop work may remove the detector and the reference
+       work resizes the stop pair.
+     - contradictory work
+     - The checks work judges the supply current at the end of every steady run, whatever boosts it. The
+       detector's rows go with the loop work and the offsets with the stop pair.
+     - idle_after_noload, idle_after_release, idle_after_offsets
+   * - G4
+     - vref_kick judged at the pin alone would pass a series resistor while the node behind it moves; the stop
+       pair's steering puts some 0.1 to 0.2 pC on VREF at each firing.
+     - row met at the wrong node
+     - The reference work judges the pin and every internal node that carries the reference.
+     - the reference work's vref_kick
+   * - G5
+     - One piece of work held five circuit changes, four new rows and attempts on five open rows, with a
+       31.6 minute sign-off run.
+     - work too large to land
+     - Four landings in order: checks and figures, the loop, the reference and stop comparator, standby.
+     - one landing each
