@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/annexrail.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists sim test unit signoff crossings flow plots clean
+.PHONY: all netlists sim test unit signoff logs results crossings flow plots clean
 
 all: rtl netlists
 
@@ -48,7 +48,16 @@ signoff: rtl layout
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
-test: rtl-lint signoff unit
+# signoff passes a run whose ngspice log says "can't parse" or "singular matrix" (a 'tool:' row in
+# signoff/pending), so the logs of the runs just made are scanned for both.
+logs:
+	$(PYTHON) benches/scan_logs.py $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
+
+# The committed results tables against the runs just made
+results:
+	$(PYTHON) doc/results.py --check
+
+test: rtl-lint signoff logs results unit
 
 clean:
 	rm -rf build

@@ -29,102 +29,58 @@ a SystemVerilog sequencer runs the modes.
 
 ## Results
 
-Every figure below comes from `signoff run` on the configurations under signoff/, the run that `make test` and CI
-make (the last full run, on a clean clone of the last commit that changed a circuit, bench or script; later commits
-change documents, comments and the reasons of open items only). The amplifier (annexrail_ea) and the
-divider (annexrail_div) are simulated from their extracted layouts (capacitance only) in every bench that includes
-them; the other blocks are schematic netlists, so signoff labels every row "on the schematic". The Source column
-says which applies: "extracted" where the bench holds both drawn cells, "amplifier extracted" where it holds only
-the amplifier, "schematic" where it holds neither. The worst value over the corners tt (1.8 V, 27 C), ss_cold
-(1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low) is given with where it occurred.
+The tables below are typed out by doc/results.py from the sign-off run that `make test` and CI make: each row's
+figures from the run's spec/values.csv, its status from the run's report.json, and the open items from
+signoff/pending. CI runs `python3 doc/results.py --check` after the sign-off and fails when a printed digit differs
+from the committed tables, so they always show the run of the commit that holds them. `python3 doc/results.py`
+types them out again after a run.
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| function_tt, \|VOUT - 1.2 V\| after power-up, wake and 1 mA | at most 24 mV | 1.12 mV | tt | extracted | met |
-| function_all, the same at every corner | at most 24 mV | 1.39 mV | ff_hot | extracted | met |
-| vout_1ma, output at 1 mA, 3 sigma of 30 mismatch samples | 1.176 to 1.224 V | 1.1874 to 1.2104 V | ss_cold | extracted | met |
-| vout_1ma_12mv (stretch) | 1.188 to 1.212 V | 1.1874 V | ss_cold | extracted | missed |
-| ea_offset, amplifier offset sigma | at most 2.5 mV | 1.78 mV | tt | extracted | met |
-| phase_margin at 0.1 and 2 mA | at least 45 deg | 56.4 deg | ss_cold, 2 mA | extracted | met |
-| undershoot, 0.1 to 2 mA in 1 us | at most 150 mV | 55.0 mV | ff_hot | extracted | met |
-| psrr_10k at 1 mA | at least 40 dB | 43.8 dB | ss_cold | extracted | met |
-| wake_time from retention, 0 and 20 uA | at most 1 us | 0.738 us | ss_cold, 0 uA | extracted | met |
-| wake_overshoot | at most 1.26 V | 1.220 V | ff_hot, 0 uA | extracted | met |
-| wake_inrush | at most 15 mA | 2.08 mA | ff_hot, 20 uA | extracted | met |
-| iq, active, at 0.1 and 2 mA | at most 110 uA | 43.1 uA at 0.1 mA, 64.8 uA at 2 mA | tt | extracted | met |
-| standby_current (stretch) | at most 1 uA | 1.97 uA | tt, 20 uA | extracted | missed |
-| retention, 0 and 20 uA | 0.8 to 1.0 V | 0.881 to 0.924 V | ff_hot, ss_cold | extracted | met |
-| cout_mim | at most 100 pF | 20.1 pF | tt | schematic | met |
+The amplifier (annexrail_ea) and the divider (annexrail_div) are simulated from their extracted layouts
+(capacitance only) in every bench that includes them; the other blocks are schematic netlists, so signoff labels
+every row "on the schematic". The Source column says which applies: "extracted" where the bench holds both drawn
+cells, "annexrail_ea extracted" where it holds only the amplifier, "schematic" where it holds neither. Worst is the
+figure that signoff judges nearest to its limit, or the range of a row with two limits, over the corners tt (1.8 V,
+27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low) and every case of the
+row; Where gives the corner and case of the worst figure.
 
-The quiescent current at 0.1 mA is split between the blocks in the section on light load below. The project's
-configuration adds rows of its own, from the reviews of the plan, of the first landing and of the release (the
-design review):
+<!-- typed out by doc/results.py from the sign-off run: results-binding -->
+<!-- end of results-binding -->
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| ready_time, READY after the SLEEP edge, clock of 100 and 102 ns | at most 1 us | 0.918 us | ss_cold, 102 ns | extracted | met |
-| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 47.7 mV | tt, 0 uA | extracted | met |
-| thin_offset, stop comparator offset sigma | at most 1.5 mV | 1.70 mV | tt | schematic | missed, pending |
-| wake_offset_time, offsets of 7.5 mV (amplifier) and 4.5 mV (stop) in each pairing of signs | at most 1 us | 0.743 us | ss_cold, 0 uA, -7.5 and -4.5 mV | extracted | met |
-| wake_offset_overshoot, the same runs | at most 1.26 V | 1.242 V | ff_hot, 0 uA | extracted | met |
-| ea_swing, lowest gate voltage with 60 dB of gain | at most 0.32 V | 0.620 V | ff_hot | amplifier extracted | missed, pending |
-| light_load_high, 0.5 to 5 us after READY | 1.176 to 1.224 V | 1.2017 to 1.2100 V | ff_hot, 0 uA | extracted | met |
-| light_load_low, the same window | 1.176 to 1.224 V | 1.1989 to 1.2004 V | ss_cold, 20 uA | extracted | met |
-| handover, last thin stop before THIN_EN falls | at least 100 ns | 147 ns | ss_cold, 0 uA | extracted | met |
-| handover_offsets, the same with 3-sigma offsets | above 0 ns | 112 ns | ss_cold, 0 uA, -7.5 and +4.5 mV | extracted | met |
-| entry_low, standby entry from 2 mA | at least 0.8 V | 0.880 V | ff_hot, 20 uA | extracted | met |
-| entry_high, the same runs | at most 1.26 V | 1.2526 V | ss_cold, 0 uA | extracted | met |
-| retention_mismatch, 3 sigma of 30 samples | 0.8 to 1.0 V | 0.863 to 0.942 V | ss_cold | extracted | met |
-| phase_margin_light, loop at 0 and 20 uA | at least 45 deg | 45.8 deg | tt, 0 uA | extracted | met |
-| release_peak, 2 mA to 0.1 mA or 0 in 1 us | at most 1.26 V | 1.2412 V | ss_cold, 0 | extracted | met |
-| release_mismatch, release to 0, 3 sigma of 30 samples | at most 1.26 V | 1.249 V | tt | extracted | met |
-| vout_noload, no load in ACTIVE, 3 sigma of 30 samples | 1.176 to 1.224 V | 1.1867 to 1.2147 V | ff_hot | extracted | met |
-| over_offset, overshoot detector offset sigma | at most 1.5 mV | 1.20 mV | tt | schematic | met |
-| release_offsets, amplifier +-7.5 mV and detector +-4.5 mV | at most 1.26 V | 1.2606 V | tt, 0, -7.5 and +4.5 mV | extracted | missed, pending |
-| release_offsets_level, 23 to 25 us after the release | 1.176 to 1.224 V | 1.1838 to 1.2180 V | ff_hot | extracted | met |
-| light_load_offsets_high, light-load window with wake offsets | 1.176 to 1.224 V | 1.2292 V | ff_hot, 0 uA, +7.5 and -4.5 mV | extracted | missed, pending |
-| light_load_offsets_low, the same runs | 1.176 to 1.224 V | 1.1777 V | ss_cold, 0 uA, -7.5 and +4.5 mV | extracted | met |
+The project's configuration adds rows of its own, from the reviews of the plan, of the first landing, of the
+release and of the light-load work (the design review):
+
+<!-- typed out by doc/results.py from the sign-off run: results-project -->
+<!-- end of results-project -->
 
 The real-number model, the sequencer's own benches and its flow:
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| model_match, model against transistors at 0.1, 0.3, 0.7, 1.5 and 2 mA | at most 5 mV | 0.20 mV | ff_hot | model, parameters from block decks with the drawn cells extracted | met |
-| model_vout, model output at 1 mA | 1.176 to 1.224 V | 1.1986 V | ff_hot | model | met |
-| model_entry, standby entry time at 20 uA against the transistors | at most 20 % | 3.5 % | ss_cold | model and extracted | met |
-| seq_bench, failed checks of the sequencer's bench around the model | 0 | 0 | tt | model and RTL (Icarus) | met |
-| seq_reset, outputs unknown after reset with X and Z inputs | 0 | 0 | tt | RTL (Icarus) | met |
-| flow_route, routing violations | 0 | 0 | slow and fast Liberty | flow | met |
-| flow_setup, worst setup slack, 5 % derate | at least 0 ns | 77.1 ns | slow and fast Liberty | flow | met |
-| flow_hold, worst hold slack, 5 % derate | at least 0 ns | 0.119 ns | slow and fast Liberty | flow | met |
+<!-- typed out by doc/results.py from the sign-off run: results-model -->
+<!-- end of results-model -->
 
 signoff/annexrail_crossings.toml runs the wake and loop benches at the two tightest crossing corners, ss_cold_hv
-(ss, 1.98 V, -20 C) and ss_hot_lv (ss, 1.62 V, 85 C), both with res and cap high. There t_wake is at most 0.631 us,
-the wake peak 1.208 V, the hand-over 262 ns, the light-load rail 1.1929 to 1.2044 V and the phase margin at 0.1
-and 2 mA 47.1 deg (ss_cold_hv, 2 mA). The phase margin at 0 and 20 uA is missed there, 42.3 deg at ss_hot_lv with
-no load, and stands in signoff/pending.
+(ss, 1.98 V, -20 C) and ss_hot_lv (ss, 1.62 V, 85 C), both with res and cap high:
 
-Five planted faults are caught: fault_miller_cap (the Miller capacitor typed with a tenth of its area) by
-phase_margin, fault_divider_row (eight units gone from the divider's top leg in the layout script and the generator
-together, so LVS still matches) by model_vout, fault_rtl_thin_cycle (WAKE one cycle short) and fault_rtl_n_min
-(N_MIN lowered to 4, while the sequencer's bench keeps 6 as its own figure) by seq_bench, and
-fault_divider_layout_tap (below) by LVS (final CI run of the last circuit commit, 4 of 4 faults of the regulator's
-configuration and the divider's own). The drawn cells have configurations of their own, which both
-end in SIGNOFF PASS:
+<!-- typed out by doc/results.py from the sign-off run: results-crossings -->
+<!-- end of results-crossings -->
 
-| Cell | DRC (KLayout, Magic) | LVS | Area | Own row |
-|---|---|---|---|---|
-| annexrail_ea | 0, 0 | match | 5556 um2 | ea_gain at 1 kHz, worst 62.9 dB at ss_cold (at least 60 dB) |
-| annexrail_div | 0, 0 | match, and the layout fault fault_divider_layout_tap is caught | 8619 um2 | div_ratio, 3 sigma of 30 samples, worst 0.50095 at ff_hot (0.49875 to 0.50125) |
+The drawn cells have configurations of their own, each with one row on the cell alone:
+
+<!-- typed out by doc/results.py from the sign-off run: results-cells -->
+<!-- end of results-cells -->
+
+The planted faults, each applied to a copy of the project by the sign-off, and whether the row or check that it
+aims at failed:
+
+<!-- typed out by doc/results.py from the sign-off run: results-faults -->
+<!-- end of results-faults -->
 
 `make crossings` (outside CI) runs six benches (iq, dc_1ma, loop, wake, retention and thin_offset) at six crossing
-corners and fails on any missing figure. The crossings note records the sweep as it was last run, before the light-load
-and release work, and says which rows ran; it has not been run again with the present circuit. Five rows of the
-regulator's configurations stay open in signoff/pending with their figures (thin_offset, ea_swing, release_offsets,
-light_load_offsets_high, and phase_margin_light at the crossing corners), so their runs end SIGNOFF OPEN. Only a
-last line of SIGNOFF PASS is signed off. The [datasheet](doc/datasheet.md) gives the characteristics, the error
-budget, the area and the main curves; its electrical table is taken from the same run, and its curves and error
-budget were not drawn again after the light-load and release work.
+corners and fails on any missing figure. The crossings note records the sweep as it was last run, before the
+light-load and release work, and says which rows ran; it has not been run again with the present circuit. Rows
+that are missed stand in signoff/pending with their figures, so their runs end SIGNOFF OPEN. Only a last line of
+SIGNOFF PASS is signed off. The [datasheet](doc/datasheet.md) gives the characteristics, the error budget, the area
+and the main curves; its electrical table and error budget are typed out from the same run, and its curves were
+not drawn again after the light-load and release work.
 
 ## Getting started
 
@@ -199,18 +155,13 @@ annexrail_pass compares FBO, the divider tap one unit below FB, with VREF, so it
 the amplifier's boost for some 3 us. The release bench drops the load from 2 mA to 0.1 mA or to nothing in 1 us
 and prints the highest VOUT and the time until the rail is back inside 1.176 to 1.224 V.
 
-The quiescent current at 0.1 mA and tt is divided as follows (a copy of the iq deck with a 0 V source in each
-block's supply, amplifier and divider extracted):
+The quiescent current at 0.1 mA and tt is divided between the blocks by the iq bench itself, which simulates a
+copy of the top level with a 0 V source in every block's VIN and VOUT pin (benches/include/annexrail_ammeters.spice,
+held to the top level by a test). A block's share is its current from VIN plus its current from the rail, so the
+shares add up to the iq row's figure:
 
-| part | current |
-|---|---|
-| amplifier, with the bias it takes from annexrail_bias | 19.9 uA |
-| active bleed | about 9 uA |
-| overshoot detector | about 8 uA |
-| divider (drawn through the pass device) | 6.3 uA |
-| preset and sense replicas | about 0.5 uA |
-| retention clamp and its trim loop | 0.17 uA |
-| total, as the iq bench reads it | 43.2 uA |
+<!-- typed out by doc/results.py from the sign-off run: results-iq -->
+<!-- end of results-iq -->
 
 ### Entering standby
 
@@ -227,11 +178,12 @@ If SLEEP falls again during the drain, the sequencer goes straight back to ACTIV
 with no wake-up. Like every SLEEP edge, the fall reaches the state register one edge later, so it must come before
 the drain's last cycle. A fall in that last cycle ends in STANDBY for one cycle and a fresh PREP and WAKE follow, and
 a fall in the cycle where EA_EN alone is still high drops EA_EN for one cycle before the wake-up. As an example, the standby_entry bench starts from 2 mA
-in ACTIVE and ramps the load down over the drain. With 20 uA left the rail rises to at most 1.241 V as the load stops
-and is inside the retention window 3.6 to 4.1 us after SLEEP rose (t_window_us, CI run at the three corners). With no
-load at all the clamp's trim loop and its 0.26 uA bleed take the rail into the window slowly: 25 us at ff_hot, where
-the leakage bleed is largest, and longer than the 30 us run at tt and ss_cold, where the rail is still near 1.20 V at
-the end, and no longer run is part of CI.
+in ACTIVE and ramps the load down over the drain, and runs 37.5 us after SLEEP rises. With 20 uA left the rail
+rises to at most 1.241 V as the load stops and is inside the retention window 3.64 to 4.15 us after SLEEP rose. With
+no load at all the clamp's trim loop and its 0.26 uA bleed take the rail into the window slowly: 24.8 us at ff_hot,
+where the leakage bleed is largest, while at tt and ss_cold the rail is still at 1.199 and 1.198 V at the end of the
+run (t_window_us and the lowest VOUT of `signoff sim signoff/annexrail.toml standby_entry` at the three corners on
+commit 9c260c1, whose circuit is the CI run's; t_window_us is judged by no row). No longer run is part of CI.
 
 ## Blocks
 

@@ -15,7 +15,7 @@ Each figure names its source:
 | Source | Meaning |
 |---|---|
 | extracted | `signoff run signoff/annexrail.toml` with the amplifier (annexrail_ea) and the divider (annexrail_div) simulated from their extracted layouts (capacitance only) and the other blocks as schematic netlists |
-| amplifier extracted | the same run, on a bench that holds the amplifier but not the divider (ea_swing) |
+| annexrail_ea extracted | the same run, on a bench that holds the amplifier but not the divider (ea_swing) |
 | schematic | the same run, on a bench that holds neither drawn cell |
 | cell | the drawn cell's own configuration, `signoff run signoff/annexrail_ea.toml` or `signoff/annexrail_div.toml`, fully extracted |
 | model | the real-number model with its parameters from the block decks of the model bench at that corner |
@@ -87,77 +87,44 @@ The clamp carries at most 20 uA, so the SRAM has to stop drawing before the pass
 3. PASS_EN, PRESET and THIN_EN fall together, and EA_EN one cycle later.
 
 A SLEEP fall that reaches the state register during the drain returns to ACTIVE with no wake-up. From 2 mA with the
-load ramped over the drain to 20 uA or to nothing, the rail stays between 0.880 V (ff_hot, 20 uA) and 1.2526 V
-(ss_cold, no load) (extracted, standby_entry bench). With 20 uA it is back in the retention window 3.6 to 4.1 us after
-SLEEP rose. With no standby load at all, the rail falls through the clamp's 0.26 uA bleed and its leakage bleed, and
-takes 25 us at ff_hot and more than the bench's 30 us at tt and ss_cold to get below 1.0 V.
+load ramped over the drain to 20 uA or to nothing, the rail stays inside the range that the electrical table gives
+as "Rail during standby entry". With 20 uA it is back in the retention window 3.64 to 4.15 us
+after SLEEP rose. With no standby load at all, the rail falls through the clamp's 0.26 uA bleed and its leakage
+bleed, and takes 24.8 us at ff_hot to get below 1.0 V, while at tt and ss_cold it is still at 1.199 and 1.198 V
+when the bench ends, 37.5 us after SLEEP rose (`signoff sim` of the standby_entry bench at the three corners on
+commit 9c260c1, extracted).
 
 ## Electrical characteristics
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Source |
-|---|---|---|---|---|---|---|
-| Output voltage | 1 mA, 30 mismatch samples, min and max at the mean -3 and +3 sigma | 1.1874 | | 1.2104 | V | extracted (dc_1ma) |
-| Output error, whole circuit | after power-up, retention, wake-up and 1 mA | | 0.87 | 1.21 | mV | extracted (func) |
-| Load regulation | 0.1 to 2 mA, no mismatch | 0.41 | 0.61 | 1.44 | mV | extracted (model bench, transistor sweep) |
-| Amplifier offset, sigma | 30 mismatch samples | | 1.78 | | mV | extracted (dc_1ma) |
-| Amplifier gain at 1 kHz | amplifier alone, 8 pF on its output for the pass gate | 62.9 | 64.0 | 64.1 | dB | cell (ea_gain) |
-| Divider ratio FB/VOUT | 30 mismatch samples, min and max at the mean -3 and +3 sigma | 0.49952 | 0.50021 | 0.50095 | | cell (div_ratio) |
-| Phase margin | 0.1 and 2 mA | 56.4 | | 100.1 | deg | extracted (loop) |
-| Phase margin at light load | 0 and 20 uA | 45.8 | | 60.2 | deg | extracted (loop) |
-| Release peak | 2 mA to 0.1 mA or to 0 in 1 us | 1.224 | | 1.241 | V | extracted (release) |
-| Output with no load | 30 mismatch samples, min and max at the mean -3 and +3 sigma | 1.1867 | | 1.2147 | V | extracted (dc_noload) |
-| Undershoot | load step 0.1 to 2 mA in 1 us | | | 55.0 | mV | extracted (step) |
-| Supply rejection | 10 kHz, 1 mA | 43.8 | | | dB | extracted (psrr) |
-| Quiescent current | active, input less load, 0.1 and 2 mA | | 43.1, 64.8 | | uA | extracted (iq, typical only) |
-| Standby current | input less load, 27 C, 0 and 20 uA | | 1.95, 1.97 | | uA | extracted (retention, typical only) |
-| Retention level | standby, 0 and 20 uA | 0.881 | | 0.924 | V | extracted (retention) |
-| Retention level with mismatch | 30 samples, min and max at the mean -3 and +3 sigma | 0.863 | | 0.942 | V | extracted (retention) |
-| Wake-up time to 1.164 V | from the SLEEP edge, 0 and 20 uA | 0.489 | | 0.738 | us | extracted (wake) |
-| Wake-up peak | 0 and 20 uA | 1.204 | | 1.220 | V | extracted (wake) |
-| Wake-up input current peak | 0 and 20 uA | 1.15 | | 2.08 | mA | extracted (wake) |
-| Wake-up time with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 0.357 | | 0.743 | us | extracted (wake_offsets) |
-| Wake-up peak with offsets | the same runs | 1.191 | | 1.242 | V | extracted (wake_offsets) |
-| READY after the SLEEP edge | WAKE_CYCLES 6, clock 100 and 102 ns | 0.899 | 0.900, 0.918 | 0.918 | us | extracted (wake_ready) |
-| Rail fall at READY | load ramped to 2 mA in 1 us from READY | 26.8 | | 47.7 | mV | extracted (wake_ready) |
-| Light-load rail after READY | 0.5 to 5 us after READY, 0 and 20 uA | 1.1989 | | 1.2100 | V | extracted (wake) |
-| Hand-over margin | last thin stop before THIN_EN falls | 147 | | 410 | ns | extracted (wake) |
-| Hand-over margin with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 112 | | 546 | ns | extracted (wake_offsets) |
-| Stop comparator offset, sigma | 30 mismatch samples | | 1.70 | | mV | schematic (thin_offset) |
-| Overshoot detector offset, sigma | 30 mismatch samples | | 1.20 | | mV | schematic (over_offset) |
-| Rail during standby entry | from 2 mA, load off over the drain | 0.880 | | 1.2526 | V | extracted (standby_entry) |
-| On-chip output capacitance | MIM array | | 20.1 | | pF | schematic (cout) |
-| Model output at 1 mA | | 1.1986 | | 1.1989 | V | model |
-| Model against transistors | 0.1, 0.3, 0.7, 1.5 and 2 mA | 0.03 | | 0.20 | mV | model (model bench) |
-| Sequencer setup slack | slow and fast corners, 5 % derate, 10 MHz | 77.1 | | | ns | flow |
-| Sequencer hold slack | the same | 0.119 | | | ns | flow |
+<!-- typed out by doc/results.py from the sign-off run: electrical -->
+<!-- end of electrical -->
 
-The table comes from the CI run that the project overview's results table names, except the load regulation row,
-which is from the run before the light-load and release work and was not redone; so are the error budget and the
-curves below.
+The table is typed out by doc/results.py from the CI run of the commit that holds it, and CI fails when a printed
+digit differs. Load regulation is typed out from the same run's model bench, which simulates the transistor
+regulator at 0.1 and 2 mA with no mismatch before it compares the model with it:
+
+<!-- typed out by doc/results.py from the sign-off run: load-regulation -->
+<!-- end of load-regulation -->
 
 Quiescent and standby current, the amplifier's and the stop comparator's offsets and the output capacitance are
 stated at typical only, as the specification asks. The standby current is above the 1 uA that the specification
-sets as a stretch target (three attempts in the standby current note). The lowest pass-gate voltage at which
-the amplifier keeps 60 dB of gain is 0.31 to 0.62 V against a project target of 0.32 V (amplifier extracted, ea_swing), so
-where the heaviest load at the slow corner pulls the gate below that level, the loop has less than 60 dB of amplifier
-gain. The output and load regulation rows above hold all the same. The row stands open in the project's list of
-open items.
+sets as a stretch target (three attempts in the standby current note). The lowest pass-gate voltage at which the
+amplifier keeps 60 dB of gain (row ea_swing in the project overview's results table) is above the project's target
+of 0.32 V, so where the heaviest load at the slow corner pulls the gate below that level, the loop has less than
+60 dB of amplifier gain. The output and load regulation rows above hold all the same. The row stands open in the
+project's list of open items.
 
 ## Error budget
 
 The specification allows 24 mV of untrimmed error at 1 mA (1.176 to 1.224 V). The shares below are at the output.
 
-| Contribution | How it is obtained | At VOUT (3 sigma or worst) | Share of 24 mV |
-|---|---|---|---|
-| Amplifier offset | 3 x 2.18 mV (ea_offset, tt, 30 samples) x VOUT/FB of 2 | 13.1 mV | 54.5 % |
-| Divider matching | 3 sigma of FB/VOUT over its mean (div_ratio of the divider alone, 30 samples): 0.136 % of 1.2 V | 1.63 mV | 6.8 % |
-| Systematic error | mean of the 30 samples of vout_1ma less 1.200 V: tt -0.06 mV, ss_cold -0.11 mV, ff_hot -0.40 mV | 0.40 mV | 1.6 % |
-| Sum | random parts added as root of squares, systematic added in full | 13.6 mV | 56.6 % |
-| Measured | vout_1ma, 3 sigma about the mean: tt 12.9 mV, ss_cold 13.4 mV, ff_hot 12.6 mV; furthest from 1.200 V: 1.1865 V at ss_cold | 13.5 mV | 56.2 % |
+<!-- typed out by doc/results.py from the sign-off run: error-budget -->
+<!-- end of error-budget -->
 
-The amplifier's input pair takes more than half of the allowance, so it is where a trimmed or chopped version would
-start. The budget and the measured spread agree within 0.1 mV, so the mismatch of the other blocks adds little. The specification's stretch
-target of 12 mV (vout_1ma_12mv) is missed by 1.5 mV, see the note on the 12 mV attempt.
+The budget is typed out from the same run as the electrical table. The amplifier's input pair takes more than half
+of the allowance, so it is where a trimmed or chopped version would start. Where the budget's sum and the measured
+spread agree, the mismatch of the other blocks adds little. The specification's stretch target of 12 mV
+(vout_1ma_12mv) is missed, see the project overview's results table and the note on the 12 mV attempt.
 
 ## Area
 
@@ -221,4 +188,5 @@ pass device carries the load, the divider and the bleed, and limits it by the pa
 sources, so in STANDBY and PREP a rail above its level falls through the load and what the blocks draw in standby
 (the standby-draw deck), and a rail at or below it settles to the clamp's level less its slope times the load. In WAKE the thin segment's current charges
 the rail's capacitance up to the stop, and then the loop settles to its level with one pole at its crossover. The
-model's DC output agrees with the transistors within 0.62 mV at every corner (model bench), against the 5 mV that the specification allows.
+model's DC output agrees with the transistors within the figure of the line "Model against transistors" of the electrical table,
+against the 5 mV that the specification allows.

@@ -62,9 +62,11 @@ cell of the table holds a figure from it, but the sweep has not been repeated wi
 | wake_overshoot | at most 1.26 V | 1.212 | 1.221 | 1.219 | 1.219 | 1.213 | 1.224 |
 | wake_time | at most 1 us | 0.719 | 0.4947 | 0.7529 | 0.4604 | 0.4205 | 0.6953 |
 
-Every row of the six benches holds at every crossing corner, apart from the two stretch rows, which are missed as
-at the sign-off corners. The tightest cases are the phase margin at ss_cold_hv (47.8 degrees at 2 mA) and the
-hand-over at ss_hot_lv (136 ns, against 217 ns in the run before the hysteresis).
+In that sweep every row of the six benches held at every crossing corner, apart from the two stretch rows, which
+were missed as at the sign-off corners. Its tightest cases were the phase margin at ss_cold_hv (47.8 degrees at
+2 mA) and the hand-over at ss_hot_lv (136 ns, against 217 ns in the run before the hysteresis). The sweep came
+before the light-load work, which added phase_margin_light, and that row is missed at ss_hot_lv in CI (below), so
+the sweep says nothing of the present circuit until it is run again.
 
 ## In CI
 
@@ -74,21 +76,13 @@ crossings/annexrail_crossings.toml includes too. It does not include the locked 
 its own, so it states its rows itself with the limits of the sign-off rows of the same names. It has the rows of
 the wake and loop benches that were mended here, and one more on the loop at light load:
 
-| row | limit | ss_cold_hv | ss_hot_lv | status |
-|---|---|---|---|---|
-| wake_time, 0 and 20 uA | at most 1 us | 0.719 | 0.753 | met |
-| wake_overshoot, 0 and 20 uA | at most 1.26 V | 1.212 | 1.219 | met |
-| handover, 0 and 20 uA | at least 100 ns | 172.0 | 136.2 | met |
-| light_load_high, 0 and 20 uA | 1.176 to 1.224 V | 1.212 | 1.219 | met |
-| light_load_low, 0 and 20 uA | 1.176 to 1.224 V | 1.1999 | 1.1988 | met |
-| phase_margin, 0.1 and 2 mA | at least 45 deg | 47.8 | 67.6 | met |
-| phase_margin_light, 0 and 20 uA | at least 45 deg | 45.9 | 40.2 | missed, pending |
+<!-- typed out by doc/results.py from the sign-off run: results-crossings -->
+<!-- end of results-crossings -->
 
-The figures are the worst over the loads, from `signoff sim` of the configuration's wake and loop benches at both
-corners, with the amplifier and the divider extracted and the wake time under the stay-above rule. The wake figures
-equal the sweep's above. The light-load margin is lowest with no load, 40.2 degrees at ss_hot_lv and 44.5 degrees
-at 20 uA; the light-load margin note gives the sign-off corners' figures. The row stands in signoff/pending with
-that figure until the loop is mended.
+The table is typed out by doc/results.py from the CI run of the commit that holds it: the worst figure over both
+corners and the loads, with the amplifier and the divider extracted and the wake time under the stay-above rule.
+The light-load margin is lowest with no load at ss_hot_lv, and the row stands in signoff/pending with its figure
+until the loop is mended.
 
 ## Cases that were mended
 
