@@ -14,7 +14,7 @@ XDUT VIN 0 VOUT VREF IBIAS VIN VIN 0 0 annexrail
 ILOAD VOUT 0 pwl(0 2m {trelease} 2m {trelease+1u} {ilow})
 CLOAD VOUT 0 200p
 
-.save v(vout)
+.save v(vout) i(vsup)
 .tran 5n {tstop}
 .include include/release_measures.spice
 .end
