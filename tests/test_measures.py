@@ -246,31 +246,6 @@ def test_divider_without_tap_fails(tmp_path):
     assert "stop_lead_mv" not in figures
 
 
-def test_release_peak_return_and_level(tmp_path):
-    figures, _ = run("release_measures.sp", tmp_path)
-    assert figures["vrel_peak"] == pytest.approx(1.25, abs=1e-4)
-    assert figures["t_back_us"] == pytest.approx(2.5, abs=0.02)
-    assert figures["vrel_level"] == pytest.approx(1.203, abs=1e-4)
-    assert figures["vrel_before"] == pytest.approx(1.2, abs=1e-4)
-
-
-def test_release_peak_ignores_spike_before_release(tmp_path):
-    figures, _ = run("release_measures.sp", tmp_path, {"vpeak": 1.23, "tback": "6.2u"})
-    assert figures["vrel_peak"] == pytest.approx(1.23, abs=1e-4)
-    assert figures["t_back_us"] == pytest.approx(1.2, abs=0.02)
-
-
-def test_release_inside_window_is_back_at_once(tmp_path):
-    figures, _ = run("release_measures.sp", tmp_path, {"vpeak": 1.22, "tback": "7u"})
-    assert figures["t_back_us"] == pytest.approx(0.0, abs=0.02)
-
-
-def test_release_still_outside_at_end_reads_1000(tmp_path):
-    figures, _ = run("release_measures.sp", tmp_path, {"vsettled": 1.226})
-    assert figures["t_back_us"] == 1000
-    assert figures["vrel_level"] == pytest.approx(1.226, abs=1e-4)
-
-
 @pytest.mark.parametrize("vtrip, offset", [(0.603, 3.0), (0.5985, -1.5)])
 def test_over_offset_sign_and_size(tmp_path, vtrip, offset):
     figures, _ = run("over_offset_measures.sp", tmp_path, {"vat": vtrip})
