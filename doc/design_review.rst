@@ -234,7 +234,7 @@ overview's results table.
      - overshoot out of limit
      - The ceiling rises by about 100 mV in ACTIVE (note "Gate ceiling in ACTIVE"), and an overshoot detector on
        a divider tap one unit below FB boosts the amplifier's bias (note "Overshoot detector").
-     - rows release_peak, release_mismatch, vout_noload; release bench
+     - rows release_peak, release_mismatch, vout_noload (now vout_noload_low and vout_noload_high, F3); release bench
    * - E3
      - rtl/tb read N_MIN and N_DRAIN from the design, so N_MIN = 4 and N_DRAIN = 3 passed with no failure.
      - check that can't fail
@@ -288,7 +288,7 @@ overview's results table.
      - oscillation on some parts
      - Trip at 1.228 V from its own divider tap. The detector's low 3 sigma still reaches the highest no-load
        level at ff_hot, and the boost's kick then makes the rail ring; see note "Overshoot detector".
-     - rows release_offsets and release_offsets_level with both offsets in every sign pairing
+     - rows release_offsets and release_offsets_level (now release_offsets_low and release_offsets_high, F3) with both offsets in every sign pairing
    * - E12
      - The kit's MIM generator draws at most 30 x 30 um, but XCC is typed 45 x 45 um and the output array
        50 x 50 um, so drawn as typed they would fail LVS.
