@@ -176,10 +176,22 @@ def test_swing_below_60db_fails(tmp_path):
 
 
 def test_handover_known(tmp_path):
-    figures, _ = run("handover_measures.sp", tmp_path)
+    figures, output = run("handover_measures.sp", tmp_path)
     assert figures["thin_firings"] == pytest.approx(3, abs=0.05)
     assert figures["handover_ns"] == pytest.approx(200, abs=2)
     assert figures["vg_thin_off"] == pytest.approx(1.8 - 1.1 * 0.999, abs=0.01)
+    assert "singular matrix" not in output.lower()
+
+
+# The operating point is solved with the enable inside the hysteresis band or already high,
+# where the squared copy is held by its capacitor alone. A start high is no rise.
+@pytest.mark.parametrize("von_start", [0.9, 1.8])
+def test_handover_operating_point_with_enable_up(tmp_path, von_start):
+    figures, output = run("handover_measures.sp", tmp_path, {"von_start": von_start})
+    assert "singular matrix" not in output.lower()
+    assert "stepping" not in output.lower()
+    assert figures["thin_firings"] == pytest.approx(3, abs=0.05)
+    assert figures["handover_ns"] == pytest.approx(200, abs=2)
 
 
 def test_handover_counts_a_full_glitch(tmp_path):

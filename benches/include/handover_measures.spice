@@ -7,12 +7,16 @@
 .meas tran tthinlast when v(xdut.xwake.on)='vdd/2' fall=last
 .meas tran handover_ns param='(tthinoff-tthinlast)*1e9'
 
-* The driver's enable is squared with hysteresis (30 and 70 % of VDD) into THINH, and FIRINGS gains 1 V for each
-* rise of THINH, from the area between THINH and its 10 ps lagged copy.
-BTHINH THINH 0 V='v(xdut.xwake.on) > 0.7*vdd ? 1 : v(xdut.xwake.on) < 0.3*vdd ? 0 : v(thinlag)'
-RTHINH THINH THINLAG 1k
-CTHINH THINLAG 0 0.01p
-BFIRINGS 0 FIRINGS I='max(v(thinh)-v(thinlag), 0)*1p/10p'
+* driver enable squared, 30 and 70 % hysteresis
+* THINH is charged toward 1 or 0 (10 ps) outside the band and holds its charge inside it. Its capacitor returns
+* through VTHINH, so FIRINGS can take the charging current and gain 1 V for each full rise of THINH.
+BTHINH 0 THINH I='v(xdut.xwake.on) > 0.7*vdd ? 1m*(1-v(thinh)) : v(xdut.xwake.on) < 0.3*vdd ? -1m*v(thinh) : 0'
+CTHINH THINH THINHRETURN 0.01p
+VTHINH THINHRETURN 0 0
+RTHINH THINH 0 1T
+
+* rise counter
+BFIRINGS 0 FIRINGS I='max(i(vthinh), 0)*1p/10f'
 CFIRINGS FIRINGS 0 1p
 RFIRINGS FIRINGS 0 1T
 .meas tran thin_firings max v(firings)
