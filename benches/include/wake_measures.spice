@@ -6,7 +6,9 @@
 * through 1 mS whenever VOUT is lower, and is pulled up to VOUT when VOUT comes back above the level while it
 * still reads below. Its value at the end of the run is the lowest VOUT from the last crossing on.
 * The 1 ns time constant keeps the probe from cutting the timestep; the deck must save v(lowafter).
-BLOWAFTER 0 LOWAFTER I='v(vout) >= wake_level && v(lowafter) < wake_level ? 1m*(v(vout)-v(lowafter)) : 1m*min(v(vout)-v(lowafter), 0)'
+* In the operating point (time 0) the pull works both ways, because the one-sided pull and the 1 Tohm path
+* made ngspice's dynamic gmin stepping fail in the whole-circuit decks.
+BLOWAFTER 0 LOWAFTER I='time <= 0 || (v(vout) >= wake_level && v(lowafter) < wake_level) ? 1m*(v(vout)-v(lowafter)) : 1m*min(v(vout)-v(lowafter), 0)'
 CLOWAFTER LOWAFTER 0 1p
 RLOWAFTER LOWAFTER VOUT 1T
 .meas tran vout_low_after min v(lowafter) from={tstop-1n} to={tstop}
