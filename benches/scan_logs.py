@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fails on simulator warnings that signoff lets pass in the run.log files of its output folders."""
+"""Fails on simulator warnings that signoff lets pass in the logs of its output folders."""
 import argparse
 import pathlib
 import re
@@ -14,8 +14,9 @@ def scan(folder):
     if not folder.is_dir():
         return [f"{folder}: no such folder"]
 
-    logs = sorted(folder.rglob("run.log"))
-    if not logs:
+    # Command benches keep the logs of their own decks beside their run.log (the model's blocks/*.log).
+    logs = sorted(folder.rglob("*.log"))
+    if not any(log.name == "run.log" for log in logs):
         return [f"{folder}: no run.log"]
 
     problems = []

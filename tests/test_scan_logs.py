@@ -74,3 +74,10 @@ def test_folder_without_run_log_fails(tmp_path):
 def test_no_folder_given_fails():
     status, _ = scan()
     assert status != 0
+
+
+def test_a_command_benchs_own_deck_log_is_read():
+    status, output = scan(LOGS / "model")
+    assert status == 1
+    assert output.splitlines() == [f"{LOGS / 'model/spec/model/tt/blocks/thin.log'}:3: "
+                                   "Warning: singular matrix:  check node over"]

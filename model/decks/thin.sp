@@ -5,7 +5,8 @@ IBIASSRC 0 IBIAS 10u
 RBIAS IBIAS 0 10meg
 
 * wake-up: bias in PREP and WAKE, thin segment enabled, rail held below the stop
-XBIAS VIN 0 IBIAS VIN VIN OVER IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER annexrail_bias
+* no overshoot detector in this deck, so OVER is held low rather than left floating
+XBIAS VIN 0 IBIAS VIN VIN 0 IB_EA IB_WAKE IB_PRESET IB_CLAMP IB_OVER annexrail_bias
 XWAKE VIN 0 VOUT FBW VREF IB_WAKE VIN G annexrail_wake
 VREF VREF 0 0.6
 VRAIL VOUT 0 {rail}

@@ -8,7 +8,7 @@ figure at all, as before.
 
 The lowest level comes from a probe node on 1 pF that follows VOUT down and is pulled back up to VOUT whenever VOUT
 comes back above 1.164 V, so its last value belongs to the last crossing. The first version used a behavioural source
-with a 10 ps lag, as the firing counter of the hand-over measures does. The wake bench at tt with no load stopped at
+with a 10 ps lag, as the firing counter of the hand-over measures did at the time. The wake bench at tt with no load stopped at
 3.79 us with "Timestep too small" on the sequencer's output bridge. A 1 mS pull on 1 pF (1 ns, the transient's step)
 runs through, and the wake bench at tt with no load reads t_wake_us = 0.522 us as the measures without the probe did
 (extracted amplifier and divider, `signoff sim` of the wake bench with iload = 0).
