@@ -496,7 +496,7 @@ def budget_table(build, run):
 
 def regulation_table(build, name=MAIN):
     """Load regulation of the transistors, 0.1 to 2 mA, from the model bench's comparison lines."""
-    logs = sorted((build / name / "spec" / "model").glob("*/run.log"))
+    logs = sorted((build / name / "spec" / "model").glob("*/command.log"))
     if not logs:
         raise ResultsError("no run of the model bench")
     lines = ["| Corner | VOUT at 0.1 mA | VOUT at 2 mA | Load regulation |", "|---|---|---|---|"]

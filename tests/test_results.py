@@ -153,7 +153,7 @@ def test_load_regulation_from_the_model_bench(run_folder):
 
 
 def test_load_regulation_without_its_lines_fails(run_folder):
-    (run_folder / "demo" / "spec" / "model" / "tt" / "run.log").write_text("dc_err_mv = 0.1\n")
+    (run_folder / "demo" / "spec" / "model" / "tt" / "command.log").write_text("dc_err_mv = 0.1\n")
     with pytest.raises(results.ResultsError):
         results.regulation_table(run_folder, "demo")
 
