@@ -118,9 +118,8 @@ the safe state, so a sequencer in reset leaves the pass gate at VIN and the rail
 SLEEP passes a flop whose output only the next-state logic reads, so the state register is the synchronizer's second
 stage and PREP begins on the second rising clock edge after SLEEP falls. PREP lasts one cycle and WAKE lasts
 max(WAKE_CYCLES, 6) cycles, then READY rises. READY is the permission for the active load. With WAKE_CYCLES at 6 or
-below it rises at most 0.900 us after the SLEEP edge, and 0.918 us with a clock 2 % slow (102 ns), in the wake_ready
-bench with SLEEP 3 ns after a clock edge (amplifier and divider extracted, from the CI run of the sign-off
-configuration, see the table above). Each cycle above 6 adds a clock period.
+below it rises within the ready_time row of the results table, which the wake_ready bench measures with SLEEP 3 ns
+after a clock edge and a clock on time and 2 % slow (102 ns). Each cycle above 6 adds a clock period.
 
 SLEEP during PREP or WAKE returns to STANDBY with no drain, because READY has not risen yet. PASS_EN, PRESET and
 THIN_EN fall together and EA_EN one cycle later, so the gate is held at VIN before the amplifier stops.
@@ -142,8 +141,9 @@ pass device then carries only the divider and the bleed, about 15 uA, and its ou
 crossover. Three parts keep the loop stable and accurate there:
 
 - The amplifier's bias follows the pass current. A 3 uA mirror sets its base, and a 1/1000 replica of the pass
-  device adds its own current, so the amplifier idles at about a third of its full bias and runs near 5 uA at
-  2 mA. This lowers the crossover at light load and the quiescent current at every load.
+  device adds its own current, so the amplifier idles at about a third of its full bias. The iq bench at tt reads
+  2.8 uA from the mirror and 0.6 uA from the replica at 0.1 mA, and 4.1 uA from the replica at 2 mA. This lowers
+  the crossover at light load and the quiescent current at every load.
 - In ACTIVE and DRAIN a 3.6 pF feed-forward capacitor in annexrail_cc joins the divider's 1.1 pF from the
   divider's top to FB. Its zero and pole sit near the light-load crossover. In PREP and WAKE its lower plate is
   parked on VREF, so FBW does not lead the charging rail any further than before.

@@ -70,10 +70,10 @@ WAKE.
 
 | WAKE_CYCLES | WAKE length | READY after the SLEEP edge (10 MHz) |
 |---|---|---|
-| 0 to 6 | 6 cycles | 0.900 us at most, 0.918 us with a clock 2 % slow (extracted, wake_ready bench) |
+| 0 to 6 | 6 cycles | "READY after the SLEEP edge" in the electrical table (clock on time and 2 % slow) |
 | 7 to 15 | WAKE_CYCLES cycles | 100 ns more for each cycle above 6 |
 
-The rail reaches 1.164 V and stays there within 0.738 us of the SLEEP edge, and peaks at 1.220 V at most
+The rail reaches 1.164 V and stays there, and peaks, within the wake-up time and peak of the electrical table
 (extracted, wake bench, 0 and 20 uA). The sequencer's own bench checks every WAKE_CYCLES from 0 to 15 against the model:
 THIN_EN lasts max(WAKE_CYCLES, 6) cycles after one cycle of PREP, and the model's rail is at least 1.164 V at READY
 and never above 1.26 V (seq bench, 0 failed checks, and 0 unknown outputs in the reset test).
