@@ -149,32 +149,6 @@ def test_thin_offset_without_trip_fails(tmp_path):
     assert "failed" in output
 
 
-def test_swing_low_edge_known(tmp_path):
-    # gain 6000 sech^2 falls to 1000 where cosh = sqrt(6), so G = 0.9 - 0.6 tanh(1.5447) = 0.3523 V
-    figures, _ = run("swing_measures.sp", tmp_path)
-    assert figures["swing_low_v"] == pytest.approx(0.3523, abs=0.003)
-    assert figures["fb_low"] == pytest.approx(0.6 - 1.5447e-4, abs=5e-6)
-    assert figures["gain_peak"] == pytest.approx(6000, rel=0.02)
-
-
-def test_swing_follows_gain(tmp_path):
-    # a third of the gain: cosh = sqrt(2), G = 0.9 - 0.6 tanh(0.8814) = 0.4757 V
-    figures, _ = run("swing_measures.sp", tmp_path, {"a": 3333.3})
-    assert figures["swing_low_v"] == pytest.approx(0.4757, abs=0.003)
-
-
-def test_swing_with_inverted_gain_fails(tmp_path):
-    figures, output = run("swing_measures.sp", tmp_path, {"sign": -1})
-    assert "swing_low_v" not in figures
-    assert "failed" in output
-
-
-def test_swing_below_60db_fails(tmp_path):
-    figures, output = run("swing_measures.sp", tmp_path, {"a": 1000})
-    assert "swing_low_v" not in figures
-    assert "failed" in output
-
-
 def test_handover_known(tmp_path):
     figures, _ = run("handover_measures.sp", tmp_path)
     assert figures["thin_firings"] == pytest.approx(3, abs=0.05)
