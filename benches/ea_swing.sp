@@ -1,14 +1,15 @@
 * Annexrail: amplifier output swing, lowest G with at least 60 dB of gain
-.include ../netlist/annexrail.spice
+.include include/annexrail_ammeters.spice
 .include include/environment.spice
 .include include/supply.spice
 .param vdd=1.8
 
-* whole regulator in ACTIVE at 2 mA, on its own copy of the environment
+* whole regulator in ACTIVE at 2 mA, on its own copy of the environment; its copy of the top level reads the
+* replica's current at IA in a 0 V source, which keeps working once the pass block is drawn and renumbered
 .subckt swing_regulator VOUT
 .include include/environment.spice
 .include include/supply.spice
-XDUT VIN 0 VOUT VREF IBIAS VIN VIN 0 0 annexrail
+XDUT VIN 0 VOUT VREF IBIAS VIN VIN 0 0 annexrail_ammeters
 ILOAD VOUT 0 2m
 CLOAD VOUT 0 200p
 .ends swing_regulator
@@ -34,7 +35,7 @@ RFB FBSRC FB 42k
 * The regulator is switched off after its operating point, so the sweep solves the amplifier alone.
 .control
 op
-let ia_2ma = @m.xreg.xdut.xpass.xmsensem.msky130_fd_pr__nfet_01v8[id]
+let ia_2ma = v.xreg.xdut.vamib_pass#branch
 let ia_2ma_ua = ia_2ma*1e6
 let vout_2ma = v(voutreg)
 print ia_2ma_ua

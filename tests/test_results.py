@@ -130,7 +130,9 @@ def test_sources_follow_the_decks():
     rows, benches, cells = results.read_config(ROOT / "signoff" / "annexrail.toml")
     assert results.source("iq", benches, cells) == "extracted"
     assert results.source("wake", benches, cells) == "extracted"
-    assert results.source("ea_swing", benches, cells) == "annexrail_ea extracted"
+    assert results.source("ea_swing", benches, cells) == "extracted"
+    partial = dict(benches, amplifier_only={"deck": str(CASES / "amplifier_only.sp")})
+    assert results.source("amplifier_only", partial, cells) == "annexrail_ea extracted"
     assert results.source("thin_offset", benches, cells) == "schematic"
     assert results.source("model", benches, cells) == "model"
     with pytest.raises(results.ResultsError):

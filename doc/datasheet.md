@@ -15,7 +15,7 @@ Each figure names its source:
 | Source | Meaning |
 |---|---|
 | extracted | `signoff run signoff/annexrail.toml` with the amplifier (annexrail_ea) and the divider (annexrail_div) simulated from their extracted layouts (capacitance only) and the other blocks as schematic netlists |
-| annexrail_ea extracted | the same run, on a bench that holds the amplifier but not the divider (ea_swing) |
+| annexrail_ea extracted | the same run, on a bench that holds the amplifier but not the divider |
 | schematic | the same run, on a bench that holds neither drawn cell |
 | cell | the drawn cell's own configuration, `signoff run signoff/annexrail_ea.toml` or `signoff/annexrail_div.toml`, fully extracted |
 | model | the real-number model with its parameters from the block decks of the model bench at that corner |
