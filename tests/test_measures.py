@@ -25,7 +25,10 @@ def run(deck, tmp_path, params=None):
     done = subprocess.run(["ngspice", "-b", str(case)], cwd=tmp_path, capture_output=True, text=True, timeout=120,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
     output = done.stdout + done.stderr
-    figures = {name.lower(): float(value) for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\b", output)}
+    figures = {}
+    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\b", output):
+        assert name.lower() not in figures, f"{name} printed twice"
+        figures[name.lower()] = float(value)
     return figures, output
 
 

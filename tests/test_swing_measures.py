@@ -1,38 +1,14 @@
 """Known-answer runs of benches/include/swing_measures.spice."""
-import os
-import pathlib
 import re
-import subprocess
 
 import pytest
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
-NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+from test_measures import NUMBER, run
 
 # gain 6000 sech^2 falls to 1000 where cosh = sqrt(6), so G = 0.9 - 0.6 tanh(1.5447) = 0.3523 V
 EDGE_FULL_GAIN = 0.3523
 # a third of the gain: cosh = sqrt(2), G = 0.9 - 0.6 tanh(0.8814) = 0.4757 V
 EDGE_THIRD_GAIN = 0.4757
-
-
-def run(deck, tmp_path, params=None):
-    """Runs a case deck in ngspice on one thread and returns the figures it printed."""
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    text = (CASES / deck).read_text()
-    for name, value in (params or {}).items():
-        text, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
-        assert count == 1, name
-    text = re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {(CASES / match.group(1)).resolve()}", text)
-    case = tmp_path / deck
-    case.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(case)], cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
-    output = done.stdout + done.stderr
-    figures = {}
-    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\b", output):
-        assert name.lower() not in figures, f"{name} printed twice"
-        figures[name.lower()] = float(value)
-    return figures, output
 
 
 @pytest.mark.parametrize("sign", [1, -1])
