@@ -23,7 +23,7 @@ COMMAND_SOURCES = {"model": "model", "seq": "model and RTL (Icarus)", "flow": "f
 # Short names of the rows in the tables; a row of the configuration with no label stops the script, so that no
 # new row is left out of the tables.
 LABELS = {
-    "function_tt": "|VOUT - 1.2 V| after power-up, wake and 1 mA (tt)",
+    "function_tt": "error of VOUT from 1.2 V after power-up, wake and 1 mA (tt)",
     "function_all": "the same at every corner",
     "vout_1ma": "output at 1 mA, 3 sigma of 30 mismatch samples",
     "vout_1ma_12mv": "the same within 12 mV (stretch)",
@@ -145,23 +145,22 @@ def number(value, unit):
 
 def current(amps):
     if amps == 0:
-        return "0"
+        return "0 uA"
     return f"{amps * 1e3:g} mA" if abs(amps) >= 1e-4 else f"{amps * 1e6:g} uA"
 
 
 def where(text):
-    """signoff's 'ss_cold iload=2e-05 vos_ea=-0.0075' or 'tt, 3sigma of 30 samples' in words."""
-    corner, _, rest = text.partition(" ")
-    corner = corner.rstrip(",")
+    """signoff's 'ss_cold iload=2e-05 vos_ea=-0.0075', 'ff_hot sample 27' or 'tt, 3sigma of 30 samples' in words."""
+    head, *tails = text.split(", ")
+    corner, *conditions = head.split() or [""]
     if not re.fullmatch(r"[a-z]+(_[a-z]+)*", corner):
         raise ResultsError(f"no corner in '{text}'")
     words = [corner]
-    rest = rest.strip(" ,")
-    statistic = re.fullmatch(r"(3sigma|sigma|mean) of (\d+) samples", rest)
-    if statistic:
-        words.append(f"{statistic.group(1).replace('3sigma', '3 sigma')} of {statistic.group(2)} samples")
-        rest = ""
-    for pair in rest.split():
+    while conditions:
+        pair = conditions.pop(0)
+        if pair == "sample" and conditions and conditions[0].isdigit():
+            words.append(f"sample {conditions.pop(0)}")
+            continue
         name, _, value = pair.partition("=")
         try:
             figure = float(value)
@@ -177,6 +176,11 @@ def where(text):
             words.append(f"{figure * 1e9:g} ns clock")
         else:
             raise ResultsError(f"unknown condition '{name}' in '{text}'")
+    for tail in tails:
+        statistic = re.fullmatch(r"(3sigma|sigma|mean) of (\d+) samples", tail)
+        if not statistic:
+            raise ResultsError(f"unreadable statistic '{tail}' in '{text}'")
+        words.append(f"{statistic.group(1).replace('3sigma', '3 sigma')} of {statistic.group(2)} samples")
     return ", ".join(words)
 
 
@@ -293,14 +297,20 @@ class Run:
 
     def status(self, row, pending):
         item = self.items.get(row)
+        if item is None and self.rows[row].get("stretch"):
+            # signoff judges a stretch row in a note of the spec check, not in an item
+            notes = self.report["checks"].get("spec", {}).get("notes", [])
+            found = [match.group(1) for note in notes for match in [re.match(rf"stretch row {row}, (met|missed) ", note)]
+                     if match]
+            if len(found) != 1:
+                raise ResultsError(f"stretch row {row} has no verdict in the report of {self.name}")
+            return "met (stretch)" if found[0] == "met" else "missed (stretch)"
         if item is None:
             raise ResultsError(f"row {row} has no item in the report of {self.name}")
         if item["status"] == "pass":
             return "met"
         if item["status"] != "fail":
             raise ResultsError(f"row {row} has the unknown status {item['status']}")
-        if self.rows[row].get("stretch"):
-            return "missed (stretch)"
         return "missed, pending" if "pending" in item or f"{self.name}:spec:{row}" in pending else "missed"
 
 
@@ -326,6 +336,7 @@ def row_line(run, name, pending, labels=LABELS):
         shown = f"{number(min(figures), unit)} to {number(max(figures), unit)}"
     else:
         shown = number(worst, unit)
+    shown = f"{shown} {unit}".rstrip()
     bench = row["figure"].split(".")[0]
     return (f"| {name}, {labels[name]} | {limit(row, unit)} | {shown} | {where(place)} | "
             f"{source(bench, run.benches, run.cells)} | {run.status(name, pending)} |")
@@ -358,7 +369,7 @@ def cell_table(build):
             worst, place = run.worst(row)
             unit = run.row_values(row)[0][2]
             lines.append(f"| {name} | {drc} | {lvs} | {area:.0f} um2 | {row}, {limit(run.rows[row], unit)} | "
-                         f"{number(worst, unit)} | {where(place)} | {run.report['verdict']} |")
+                         f"{number(worst, unit)} {unit}".rstrip() + f" | {where(place)} | {run.report['verdict']} |")
     return lines
 
 
@@ -368,7 +379,7 @@ def fault_table(build):
         report = read_report(build / name / "report.json")
         for item in report["checks"]["faults"]["items"]:
             caught = "yes" if item["status"] == "pass" else "no"
-            lines.append(f"| {item['name']} | {name} | {caught}: {item['text']} |")
+            lines.append(f"| {item['name']} | {name} | {caught}: {item['text'].split(';')[0]} |")
     return lines
 
 

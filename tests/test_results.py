@@ -40,11 +40,14 @@ def test_conditions_in_words():
     assert results.where("tt iload=0.002") == "tt, 2 mA"
     assert results.where("tt ilow=0.0001 vos_ea=-0.0075 vos_over=0.0045") == \
         "tt, to 0.1 mA, amplifier -7.5 mV, detector +4.5 mV"
-    assert results.where("ss_cold iload=0 clock_period=1.02e-07") == "ss_cold, 0, 102 ns clock"
+    assert results.where("ss_cold iload=0 clock_period=1.02e-07") == "ss_cold, 0 uA, 102 ns clock"
     assert results.where("ff_hot, 3sigma of 30 samples") == "ff_hot, 3 sigma of 30 samples"
+    assert results.where("ss_cold iload=0, 3sigma of 30 samples") == "ss_cold, 0 uA, 3 sigma of 30 samples"
+    assert results.where("ff_hot sample 27") == "ff_hot, sample 27"
 
 
-@pytest.mark.parametrize("text", ["ff_hot iload=abc", "tt vgate=0.3", "", "3.0 iload=0"])
+@pytest.mark.parametrize("text", ["ff_hot iload=abc", "tt vgate=0.3", "", "3.0 iload=0", "tt, 3 samples",
+                                  "tt sample"])
 def test_garbled_conditions_fail(text):
     with pytest.raises(results.ResultsError):
         results.where(text)
@@ -72,7 +75,7 @@ def test_two_sided_row_shows_its_range_in_either_order(run_folder, order):
     rest = [line for line in lines if not line.startswith("level,")]
     values.write_text("\n".join(rest + level[::order]) + "\n")
     line = results.row_line(demo(run_folder), "level", set(), {"level": "no-load level"})
-    assert "| 1.1867 to 1.2147 | ff_hot, 3 sigma of 30 samples |" in line
+    assert "| 1.1867 to 1.2147 V | ff_hot, 3 sigma of 30 samples |" in line
     assert "| 1.176 to 1.224 V |" in line
 
 
@@ -167,3 +170,12 @@ def test_three_sigma_ends_in_either_order(order):
     assert sorted(results.corner_pairs(values)) == [("ff_hot", 1.1874, 1.2104), ("tt", 1.188, 1.210)]
     with pytest.raises(results.ResultsError):
         results.corner_pairs(values[:3])
+
+
+def test_stretch_row_without_its_note_fails(run_folder):
+    path = run_folder / "demo" / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["spec"]["notes"] = []
+    path.write_text(json.dumps(report))
+    with pytest.raises(results.ResultsError):
+        demo(run_folder).status("current", set())

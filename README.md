@@ -44,34 +44,113 @@ figure that signoff judges nearest to its limit, or the range of a row with two 
 row; Where gives the corner and case of the worst figure.
 
 <!-- typed out by doc/results.py from the sign-off run: results-binding -->
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_tt, error of VOUT from 1.2 V after power-up, wake and 1 mA (tt) | at most 24 mV | 1.12 mV | tt | extracted | met |
+| function_all, the same at every corner | at most 24 mV | 1.39 mV | ff_hot | extracted | met |
+| vout_1ma, output at 1 mA, 3 sigma of 30 mismatch samples | 1.176 to 1.224 V | 1.1874 to 1.2104 V | ss_cold, 3 sigma of 30 samples | extracted | met |
+| vout_1ma_12mv, the same within 12 mV (stretch) | 1.188 to 1.212 V | 1.1874 to 1.2104 V | ss_cold, 3 sigma of 30 samples | extracted | missed (stretch) |
+| ea_offset, amplifier offset sigma | at most 2.5 mV | 1.78 mV | tt, sigma of 30 samples | extracted | met |
+| phase_margin, loop at 0.1 and 2 mA | at least 45 deg | 56.4 deg | ss_cold, 2 mA | extracted | met |
+| undershoot, load step 0.1 to 2 mA in 1 us | at most 150 mV | 55.0 mV | ff_hot | extracted | met |
+| psrr_10k, supply rejection at 10 kHz and 1 mA | at least 40 dB | 43.8 dB | ss_cold | extracted | met |
+| wake_time, wake from retention, 0 and 20 uA | at most 1 us | 0.737 us | ss_cold, 0 uA | extracted | met |
+| wake_overshoot, highest VOUT in the wake | at most 1.26 V | 1.2198 V | ff_hot, 0 uA | extracted | met |
+| wake_inrush, peak input current in the wake | at most 15 mA | 2.09 mA | ff_hot, 20 uA | extracted | met |
+| iq, active, input less load, 0.1 and 2 mA (tt) | at most 110 uA | 64.8 uA | tt, 2 mA | extracted | met |
+| standby_current, standby, input less load, 27 C (stretch) | at most 1 uA | 1.97 uA | tt, 20 uA | extracted | missed (stretch) |
+| retention, rail in standby, 0 and 20 uA | 0.8 to 1 V | 0.8805 to 0.9238 V | ss_cold, 0 uA | extracted | met |
+| cout_mim, output MIM capacitance (tt) | at most 100 pF | 20.1 pF | tt | schematic | met |
 <!-- end of results-binding -->
 
 The project's configuration adds rows of its own, from the reviews of the plan, of the first landing, of the
 release and of the light-load work (the design review):
 
 <!-- typed out by doc/results.py from the sign-off run: results-project -->
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| ready_time, READY after the SLEEP edge, clock of 100 and 102 ns | at most 1 us | 0.918 us | ss_cold, 102 ns clock, 0 uA | extracted | met |
+| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 47.7 mV | tt, 102 ns clock, 0 uA | extracted | met |
+| thin_offset, stop comparator offset sigma (tt) | at most 1.5 mV | 1.70 mV | tt, sigma of 30 samples | schematic | missed, pending |
+| wake_offset_time, wake time, amplifier and stop comparator offsets at 3 sigma of their bars | at most 1 us | 0.742 us | ss_cold, 0 uA, amplifier -7.5 mV, stop -4.5 mV | extracted | met |
+| wake_offset_overshoot, highest VOUT in the same runs | at most 1.26 V | 1.2417 V | ff_hot, 0 uA, amplifier +7.5 mV, stop -4.5 mV | extracted | met |
+| ea_swing, lowest gate voltage with 60 dB of gain | at most 0.32 V | 0.4194 V | ff_hot | extracted | missed, pending |
+| light_load_high, highest VOUT 0.5 to 5 us after READY | 1.176 to 1.224 V | 1.2017 to 1.2100 V | ff_hot, 0 uA | extracted | met |
+| light_load_low, lowest VOUT in the same window | 1.176 to 1.224 V | 1.1989 to 1.2004 V | ss_cold, 20 uA | extracted | met |
+| handover, last thin stop before THIN_EN falls | at least 100 ns | 148 ns | ss_cold, 0 uA | extracted | met |
+| handover_offsets, the same with offsets at 3 sigma | at least 0 ns | 113 ns | ss_cold, 0 uA, amplifier -7.5 mV, stop +4.5 mV | extracted | met |
+| entry_low, lowest VOUT in standby entry from 2 mA | at least 0.8 V | 0.8797 V | ff_hot, 20 uA | extracted | met |
+| entry_high, highest VOUT in the same runs | at most 1.26 V | 1.2526 V | ss_cold, 0 uA | extracted | met |
+| retention_mismatch, retention, 3 sigma of 30 samples | 0.8 to 1 V | 0.8632 to 0.9419 V | ss_cold, 0 uA, 3 sigma of 30 samples | extracted | met |
+| phase_margin_light, loop at 0 and 20 uA | at least 45 deg | 45.8 deg | tt, 0 uA | extracted | met |
+| release_peak, highest VOUT, 2 mA to 0.1 mA or to 0 in 1 us | at most 1.26 V | 1.2412 V | ss_cold, to 0 uA | extracted | met |
+| release_settle, from the release edge's end back inside 1.176 to 1.224 V for good | at most 5 us | 0.448 us | ss_cold, to 0 uA | extracted | met |
+| idle_after_release, input less load at the end of the release | at most 110 uA | 51.2 uA | ff_hot, to 0.1 mA | extracted | met |
+| vout_noload_low, lowest VOUT with no load, 3 sigma of 30 samples | 1.176 to 1.224 V | 1.1867 to 1.2146 V | ff_hot, 3 sigma of 30 samples | extracted | met |
+| vout_noload_high, highest VOUT with no load, 3 sigma of 30 samples | 1.176 to 1.224 V | 1.1867 to 1.2149 V | ff_hot, 3 sigma of 30 samples | extracted | met |
+| vout_noload_drift, no-load drift over the last 5 us, every sample | at most 0.1 mV | 0.465 mV | ff_hot, sample 27 | extracted | missed, pending |
+| idle_after_noload, input less load at the end of the no-load run, every sample | at most 110 uA | 186 uA | ff_hot, sample 27 | extracted | missed, pending |
+| over_offset, overshoot detector offset sigma (tt) | at most 1.5 mV | 1.20 mV | tt, sigma of 30 samples | schematic | met |
+| release_mismatch, release to 0, 3 sigma of 30 samples (tt) | at most 1.26 V | 1.2490 V | tt, to 0 uA, 3 sigma of 30 samples | extracted | met |
+| release_offsets, release peak, amplifier and detector offsets at 3 sigma of their bars | at most 1.26 V | 1.2606 V | tt, to 0 uA, amplifier -7.5 mV, detector +4.5 mV | extracted | missed, pending |
+| release_offsets_low, lowest VOUT 23 to 25 us after the release, the same runs | 1.176 to 1.224 V | 1.1838 to 1.2180 V | ff_hot, to 0 uA, amplifier +7.5 mV, detector +4.5 mV | extracted | met |
+| release_offsets_high, highest VOUT in the same window and runs | 1.176 to 1.224 V | 1.1838 to 1.2180 V | ff_hot, to 0 uA, amplifier +7.5 mV, detector +4.5 mV | extracted | met |
+| release_offsets_settle, the same with amplifier and detector offsets | at most 5 us | 2.14 us | ss_cold, to 0 uA, amplifier -7.5 mV, detector +4.5 mV | extracted | met |
+| idle_after_offsets, the same with amplifier and detector offsets | at most 110 uA | 187 uA | ff_hot, to 0.1 mA, amplifier +7.5 mV, detector -4.5 mV | extracted | missed, pending |
+| light_load_offsets_high, highest VOUT after READY with the wake offsets | 1.176 to 1.224 V | 1.1862 to 1.2292 V | ff_hot, 0 uA, amplifier +7.5 mV, stop -4.5 mV | extracted | missed, pending |
+| light_load_offsets_low, lowest VOUT in the same runs | 1.176 to 1.224 V | 1.1777 to 1.2153 V | ss_cold, 0 uA, amplifier -7.5 mV, stop +4.5 mV | extracted | met |
 <!-- end of results-project -->
 
 The real-number model, the sequencer's own benches and its flow:
 
 <!-- typed out by doc/results.py from the sign-off run: results-model -->
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| model_match, model against transistors at 0.1, 0.3, 0.7, 1.5 and 2 mA | at most 5 mV | 0.203 mV | ff_hot | model | met |
+| model_vout, model output at 1 mA | 1.176 to 1.224 V | 1.1986 to 1.1989 V | ff_hot | model | met |
+| seq_bench, failed checks of the sequencer's bench around the model | at most 0 | 0 | tt | model and RTL (Icarus) | met |
+| seq_reset, outputs unknown after reset with X and Z inputs | at most 0 | 0 | tt | model and RTL (Icarus) | met |
+| flow_route, routing violations | at most 0 | 0 | tt | flow | met |
+| flow_setup, worst setup slack, 5 % derate | at least 0 ns | 77.1 ns | tt | flow | met |
+| flow_hold, worst hold slack, 5 % derate | at least 0 ns | 0.119 ns | tt | flow | met |
+| model_entry, standby entry time at 20 uA, model against transistors | at most 20 % | 3.48 % | ss_cold | model | met |
 <!-- end of results-model -->
 
 signoff/annexrail_crossings.toml runs the wake and loop benches at the two tightest crossing corners, ss_cold_hv
 (ss, 1.98 V, -20 C) and ss_hot_lv (ss, 1.62 V, 85 C), both with res and cap high:
 
 <!-- typed out by doc/results.py from the sign-off run: results-crossings -->
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| wake_time, wake from retention, 0 and 20 uA | at most 1 us | 0.631 us | ss_hot_lv, 0 uA | extracted | met |
+| wake_overshoot, highest VOUT in the wake | at most 1.26 V | 1.2079 V | ss_cold_hv, 20 uA | extracted | met |
+| handover, last thin stop before THIN_EN falls | at least 100 ns | 261 ns | ss_hot_lv, 0 uA | extracted | met |
+| light_load_high, highest VOUT 0.5 to 5 us after READY | 1.176 to 1.224 V | 1.2030 to 1.2044 V | ss_hot_lv, 0 uA | extracted | met |
+| light_load_low, lowest VOUT in the same window | 1.176 to 1.224 V | 1.1929 to 1.1999 V | ss_cold_hv, 20 uA | extracted | met |
+| phase_margin, loop at 0.1 and 2 mA | at least 45 deg | 47.1 deg | ss_cold_hv, 2 mA | extracted | met |
+| phase_margin_light, loop at 0 and 20 uA | at least 45 deg | 42.3 deg | ss_hot_lv, 0 uA | extracted | missed, pending |
 <!-- end of results-crossings -->
 
 The drawn cells have configurations of their own, each with one row on the cell alone:
 
 <!-- typed out by doc/results.py from the sign-off run: results-cells -->
+| Cell | DRC | LVS | Area | Own row | Worst | Where | Verdict |
+|---|---|---|---|---|---|---|---|
+| annexrail_ea | no violation | 21 devices and 7 ports match | 5556 um2 | ea_gain, at least 60 dB | 62.9 dB | ss_cold | PASS |
+| annexrail_div | no violation | 94 devices and 6 ports match | 8619 um2 | div_ratio, 0.49875 to 0.50125 | 0.50095 | ff_hot, 3 sigma of 30 samples | PASS |
 <!-- end of results-cells -->
 
 The planted faults, each applied to a copy of the project by the sign-off, and whether the row or check that it
 aims at failed:
 
 <!-- typed out by doc/results.py from the sign-off run: results-faults -->
+| Fault | Configuration | Caught |
+|---|---|---|
+| fault_miller_cap | annexrail | yes: caught by spec:phase_margin: 13.4249 deg (at least 45) at ss_cold iload=0.0001 |
+| fault_rtl_n_min | annexrail | yes: caught by spec:seq_bench: 71 (at most 0) at tt |
+| fault_rtl_thin_cycle | annexrail | yes: caught by spec:seq_bench: 76 (at most 0) at tt |
+| fault_divider_row | annexrail | yes: caught by spec:model_vout: 1.08971 V (at least 1.176, at most 1.224) at ff_hot |
+| divider_layout_tap | annexrail_div | yes: caught by lvs:annexrail_div: res_high_po: 5 in the layout, 4 in the schematic (parallel ones as one) |
 <!-- end of results-faults -->
 
 `make crossings` (outside CI) runs six benches (iq, dc_1ma, loop, wake, retention and thin_offset) at six crossing
@@ -161,6 +240,16 @@ held to the top level by a test). A block's share is its current from VIN plus i
 shares add up to the iq row's figure:
 
 <!-- typed out by doc/results.py from the sign-off run: results-iq -->
+| Part | Current |
+|---|---|
+| amplifier, with the bias that it sinks into annexrail_bias and the sense replica | 19.9 uA |
+| pass block: active bleed, overshoot detector, preset and sense replicas | 15.4 uA |
+| divider | 7.35 uA |
+| retention clamp, its trim loop and bleed | 0.424 uA |
+| thin segment and stop comparator, off | 0.002 uA |
+| Miller network switches | 0.001 uA |
+| bias block, from VIN (IBIAS feeds it) | 0.000 uA |
+| total, as the iq row reads it | 43.1 uA |
 <!-- end of results-iq -->
 
 ### Entering standby

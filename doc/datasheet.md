@@ -97,6 +97,43 @@ commit 9c260c1, extracted).
 ## Electrical characteristics
 
 <!-- typed out by doc/results.py from the sign-off run: electrical -->
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Output voltage | 1 mA, 30 mismatch samples, mean -3 and +3 sigma | 1.1874 |  | 1.2104 | V | extracted (dc_1ma) |
+| Output error, whole circuit | after power-up, retention, wake-up and 1 mA |  | 1.12 | 1.39 | mV | extracted (func) |
+| Amplifier offset, sigma | 30 mismatch samples |  | 1.78 |  | mV | extracted (dc_1ma) |
+| Amplifier gain at 1 kHz | amplifier alone, 8 pF on its output | 62.9 | 64.0 | 64.1 | dB | cell (ea_gain) |
+| Divider ratio FB/VOUT | 30 mismatch samples, mean -3 and +3 sigma | 0.49952 |  | 0.50095 |  | cell (div_ratio) |
+| Phase margin | 0.1 and 2 mA | 56.4 |  | 100 | deg | extracted (loop) |
+| Phase margin at light load | 0 and 20 uA | 45.8 |  | 60.2 | deg | extracted (loop) |
+| Undershoot | load step 0.1 to 2 mA in 1 us |  |  | 55.0 | mV | extracted (step) |
+| Release peak | 2 mA to 0.1 mA or to 0 in 1 us | 1.2236 |  | 1.2412 | V | extracted (release) |
+| Settling after a release | back inside 1.176 to 1.224 V from the edge's end | 0 |  | 0.448 | us | extracted (release) |
+| Output with no load | 30 mismatch samples, mean -3 and +3 sigma, lowest and highest over 2 us | 1.1867 |  | 1.2149 | V | extracted (dc_noload) |
+| Supply current after a release | input less load, last 2 us of the run | 34.7 |  | 51.2 | uA | extracted (release) |
+| Supply rejection | 10 kHz, 1 mA | 43.8 |  |  | dB | extracted (psrr) |
+| Quiescent current | active, input less load, 0.1 and 2 mA |  | 43.1, 64.8 |  | uA | extracted (iq) |
+| Standby current | input less load, 27 C, 0 and 20 uA |  | 1.95, 1.97 |  | uA | extracted (retention) |
+| Retention level | standby, 0 and 20 uA | 0.8805 |  | 0.9238 | V | extracted (retention) |
+| Retention level with mismatch | 30 samples, mean -3 and +3 sigma | 0.8632 |  | 0.9419 | V | extracted (retention) |
+| Wake-up time to 1.164 V | from the SLEEP edge, 0 and 20 uA | 0.489 |  | 0.737 | us | extracted (wake) |
+| Wake-up peak | 0 and 20 uA | 1.2035 |  | 1.2198 | V | extracted (wake) |
+| Wake-up input current peak | 0 and 20 uA | 1.16 |  | 2.09 | mA | extracted (wake) |
+| Wake-up time with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 0.357 |  | 0.742 | us | extracted (wake_offsets) |
+| Wake-up peak with offsets | the same runs | 1.1906 |  | 1.2417 | V | extracted (wake_offsets) |
+| READY after the SLEEP edge | WAKE_CYCLES 6, clock 100 and 102 ns | 0.899 |  | 0.918 | us | extracted (wake_ready) |
+| Rail fall at READY | load ramped to 2 mA in 1 us from READY | 26.8 |  | 47.7 | mV | extracted (wake_ready) |
+| Light-load rail after READY | 0.5 to 5 us after READY, 0 and 20 uA | 1.1989 |  | 1.2100 | V | extracted (wake) |
+| Hand-over margin | last thin stop before THIN_EN falls | 148 |  | 410 | ns | extracted (wake) |
+| Hand-over margin with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 113 |  | 546 | ns | extracted (wake_offsets) |
+| Stop comparator offset, sigma | 30 mismatch samples |  | 1.70 |  | mV | schematic (thin_offset) |
+| Overshoot detector offset, sigma | 30 mismatch samples |  | 1.20 |  | mV | schematic (over_offset) |
+| Rail during standby entry | from 2 mA, load off over the drain | 0.8797 |  | 1.2526 | V | extracted (standby_entry) |
+| On-chip output capacitance | MIM array |  | 20.1 |  | pF | schematic (cout) |
+| Model output at 1 mA |  | 1.1986 |  | 1.1989 | V | model (model) |
+| Model against transistors | 0.1, 0.3, 0.7, 1.5 and 2 mA | 0.030 |  | 0.203 | mV | model (model) |
+| Sequencer setup slack | slow and fast corners, 5 % derate, 10 MHz | 77.1 |  |  | ns | flow (flow) |
+| Sequencer hold slack | the same | 0.119 |  |  | ns | flow (flow) |
 <!-- end of electrical -->
 
 The table is typed out by doc/results.py from the CI run of the commit that holds it, and CI fails when a printed
@@ -104,6 +141,11 @@ digit differs. Load regulation is typed out from the same run's model bench, whi
 regulator at 0.1 and 2 mA with no mismatch before it compares the model with it:
 
 <!-- typed out by doc/results.py from the sign-off run: load-regulation -->
+| Corner | VOUT at 0.1 mA | VOUT at 2 mA | Load regulation |
+|---|---|---|---|
+| ff_hot | 1.19895 V | 1.19862 V | 0.33 mV |
+| ss_cold | 1.19874 V | 1.19878 V | -0.04 mV |
+| tt | 1.19892 V | 1.19892 V | 0.00 mV |
 <!-- end of load-regulation -->
 
 Quiescent and standby current, the amplifier's and the stop comparator's offsets and the output capacitance are
@@ -119,10 +161,17 @@ project's list of open items.
 The specification allows 24 mV of untrimmed error at 1 mA (1.176 to 1.224 V). The shares below are at the output.
 
 <!-- typed out by doc/results.py from the sign-off run: error-budget -->
+| Contribution | How it is obtained | At VOUT (3 sigma or worst) | Share of 24 mV |
+|---|---|---|---|
+| Amplifier offset | 3 x 1.78 mV (ea_offset, tt, 30 samples) x VOUT/FB of 2 | 10.70 mV | 44.6 % |
+| Divider matching | 3 sigma of FB/VOUT over its mean (div_ratio of the divider alone, 30 samples, worst at ss_cold) times 1.2 V | 1.63 mV | 6.8 % |
+| Systematic error | mean of the 30 samples of vout_1ma less 1.200 V: tt -0.96 mV, ss_cold -1.08 mV, ff_hot -1.22 mV | 1.22 mV | 5.1 % |
+| Sum | random parts added as root of squares, systematic added in full | 12.04 mV | 50.2 % |
+| Measured | vout_1ma, 3 sigma about the mean, worst at ss_cold; furthest from 1.200 V: 1.1874 V at ss_cold | 11.49 mV | 47.9 % |
 <!-- end of error-budget -->
 
-The budget is typed out from the same run as the electrical table. The amplifier's input pair takes more than half
-of the allowance, so it is where a trimmed or chopped version would start. Where the budget's sum and the measured
+The budget is typed out from the same run as the electrical table. The amplifier's input pair takes the largest
+share of the allowance, so it is where a trimmed or chopped version would start. Where the budget's sum and the measured
 spread agree, the mismatch of the other blocks adds little. The specification's stretch target of 12 mV
 (vout_1ma_12mv) is missed, see the project overview's results table and the note on the 12 mV attempt.
 

@@ -77,6 +77,15 @@ its own, so it states its rows itself with the limits of the sign-off rows of th
 the wake and loop benches that were mended here, and one more on the loop at light load:
 
 <!-- typed out by doc/results.py from the sign-off run: results-crossings -->
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| wake_time, wake from retention, 0 and 20 uA | at most 1 us | 0.631 us | ss_hot_lv, 0 uA | extracted | met |
+| wake_overshoot, highest VOUT in the wake | at most 1.26 V | 1.2079 V | ss_cold_hv, 20 uA | extracted | met |
+| handover, last thin stop before THIN_EN falls | at least 100 ns | 261 ns | ss_hot_lv, 0 uA | extracted | met |
+| light_load_high, highest VOUT 0.5 to 5 us after READY | 1.176 to 1.224 V | 1.2030 to 1.2044 V | ss_hot_lv, 0 uA | extracted | met |
+| light_load_low, lowest VOUT in the same window | 1.176 to 1.224 V | 1.1929 to 1.1999 V | ss_cold_hv, 20 uA | extracted | met |
+| phase_margin, loop at 0.1 and 2 mA | at least 45 deg | 47.1 deg | ss_cold_hv, 2 mA | extracted | met |
+| phase_margin_light, loop at 0 and 20 uA | at least 45 deg | 42.3 deg | ss_hot_lv, 0 uA | extracted | missed, pending |
 <!-- end of results-crossings -->
 
 The table is typed out by doc/results.py from the CI run of the commit that holds it: the worst figure over both
