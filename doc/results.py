@@ -149,6 +149,11 @@ def current(amps):
     return f"{amps * 1e3:g} mA" if abs(amps) >= 1e-4 else f"{amps * 1e6:g} uA"
 
 
+def corner_of(place):
+    """The corner at the head of signoff's where text."""
+    return place.split()[0].rstrip(",")
+
+
 def where(text):
     """signoff's 'ss_cold iload=2e-05 vos_ea=-0.0075', 'ff_hot sample 27' or 'tt, 3sigma of 30 samples' in words."""
     head, *tails = text.split(", ")
@@ -355,10 +360,9 @@ def read_pending(path):
     return keys
 
 
-def cell_table(build):
+def cell_table(cells):
     lines = ["| Cell | DRC | LVS | Area | Own row | Worst | Where | Verdict |", "|---|---|---|---|---|---|---|---|"]
-    for name in CELLS:
-        run = Run(build, name)
+    for name, run in cells.items():
         checks = run.report["checks"]
         drc = "; ".join(item["text"] for item in checks["drc"]["items"])
         lvs = checks["lvs"]["items"][0]["text"]
@@ -373,11 +377,10 @@ def cell_table(build):
     return lines
 
 
-def fault_table(build):
+def fault_table(runs):
     lines = ["| Fault | Configuration | Caught |", "|---|---|---|"]
-    for name in [MAIN] + CELLS:
-        report = read_report(build / name / "report.json")
-        for item in report["checks"]["faults"]["items"]:
+    for name, run in runs.items():
+        for item in run.report["checks"]["faults"]["items"]:
             caught = "yes" if item["status"] == "pass" else "no"
             lines.append(f"| {item['name']} | {name} | {caught}: {item['text'].split(';')[0]} |")
     return lines
@@ -411,11 +414,11 @@ def iq_table(build, name=MAIN):
     figures = run_log_figures(logs[0])
     lines = ["| Part | Current |", "|---|---|"]
     total = 0.0
-    for label, name in IQ_PARTS:
-        if name not in figures:
-            raise ResultsError(f"{logs[0]} has no {name}")
-        total += figures[name]
-        lines.append(f"| {label} | {number(figures[name], 'uA')} uA |")
+    for label, part in IQ_PARTS:
+        if part not in figures:
+            raise ResultsError(f"{logs[0]} has no {part}")
+        total += figures[part]
+        lines.append(f"| {label} | {number(figures[part], 'uA')} uA |")
     if "iq_ua" not in figures:
         raise ResultsError(f"{logs[0]} has no iq_ua")
     if abs(total - figures["iq_ua"]) > 0.05:
@@ -424,8 +427,7 @@ def iq_table(build, name=MAIN):
     return lines
 
 
-def electrical_table(build, run):
-    cells = {name: Run(build, name) for name in CELLS}
+def electrical_table(run, cells):
     lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
     for parameter, conditions, rows, columns in ELECTRICAL:
         values, benches = [], []
@@ -440,7 +442,7 @@ def electrical_table(build, run):
         figures = [value for _, value, _ in values]
         typical = []
         for place, value, _ in values:
-            if place.split()[0].rstrip(",") == "tt" and number(value, unit) not in typical:
+            if corner_of(place) == "tt" and number(value, unit) not in typical:
                 typical.append(number(value, unit))
         cells_out = {
             "min": number(min(figures), unit) if "min" in columns else "",
@@ -458,13 +460,13 @@ def corner_pairs(values):
     """The low and high ends of a 3 sigma row at each corner, as (corner, low, high)."""
     ends = {}
     for place, value, _ in values:
-        ends.setdefault(place.split()[0].rstrip(","), []).append(value)
+        ends.setdefault(corner_of(place), []).append(value)
     if any(len(pair) != 2 for pair in ends.values()):
         raise ResultsError("a 3 sigma row needs two values at each corner")
     return [(corner, min(pair), max(pair)) for corner, pair in ends.items()]
 
 
-def budget_table(build, run):
+def budget_table(run, divider_run):
     """The error budget at VOUT against the 24 mV allowance, from the offset, divider and output rows."""
     allowance = 24.0
     gain = 2.0
@@ -472,7 +474,6 @@ def budget_table(build, run):
     if len(sigma) != 1:
         raise ResultsError("ea_offset needs one sigma at tt")
     amplifier = 3 * sigma[0] * gain
-    divider_run = Run(build, "annexrail_div")
     divider, divider_corner = max(((high - low) / (high + low) * 1200.0, corner)
                                   for corner, low, high in corner_pairs(divider_run.row_values("div_ratio")))
     output = corner_pairs(run.row_values("vout_1ma"))
@@ -533,16 +534,17 @@ def tables(build):
         group = "model" if bench in COMMAND_SOURCES else "binding" if row["locked"] else "project"
         groups[group].append(name)
     crossings = Run(build, CROSSINGS)
+    cells = {name: Run(build, name) for name in CELLS}
     return {
         "results-binding": results_table(run, groups["binding"], pending),
         "results-project": results_table(run, groups["project"], pending),
         "results-model": results_table(run, groups["model"], pending),
         "results-crossings": results_table(crossings, list(crossings.rows), pending),
-        "results-cells": cell_table(build),
-        "results-faults": fault_table(build),
+        "results-cells": cell_table(cells),
+        "results-faults": fault_table({MAIN: run, **cells}),
         "results-iq": iq_table(build),
-        "electrical": electrical_table(build, run),
-        "error-budget": budget_table(build, run),
+        "electrical": electrical_table(run, cells),
+        "error-budget": budget_table(run, cells["annexrail_div"]),
         "load-regulation": regulation_table(build),
     }
 
