@@ -1,9 +1,7 @@
 """Known-answer runs of benches/include/swing_measures.spice."""
-import re
-
 import pytest
 
-from test_measures import NUMBER, run
+from test_measures import run
 
 # gain 6000 sech^2 falls to 1000 where cosh = sqrt(6), so G = 0.9 - 0.6 tanh(1.5447) = 0.3523 V
 EDGE_FULL_GAIN = 0.3523
@@ -34,9 +32,8 @@ def test_swing_ignores_one_point_jump_below_edge(tmp_path, sign, fbjump):
 
 def test_swing_one_point_jump_reaches_the_gain(tmp_path):
     # the jump alone must make a point above 1000, or the test above proves nothing
-    _, output = run("swing_measures.sp", tmp_path, {"a": 1000, "jump": 0.3, "fbjump": 0.59981})
-    peak = float(re.search(rf"(?m)^gain_peak\s*=\s*({NUMBER})", output).group(1))
-    assert peak > 5000
+    figures, _ = run("swing_measures.sp", tmp_path, {"a": 1000, "jump": 0.3, "fbjump": 0.59981})
+    assert figures["gain_peak"] > 5000
 
 
 def test_swing_below_60db_fails(tmp_path):
