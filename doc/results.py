@@ -208,6 +208,29 @@ def read_config(path):
     return rows, benches, cells
 
 
+def read_corners(path):
+    """Corner names of a configuration and its includes, in the order that they are declared."""
+    config = tomllib.loads(path.read_text())
+    includes = config.get("include", [])
+    corners = []
+    for include in [includes] if isinstance(includes, str) else includes:
+        corners += read_corners(ROOT / include)
+    return corners + [corner["name"] for corner in config.get("corner", [])]
+
+
+def place_key(place, corners):
+    """Sort key of a where text: the corner's place in the configuration, then the case's conditions."""
+    corner = corner_of(place)
+    conditions = []
+    for word in place.split(", ")[0].split()[1:]:
+        name, _, value = word.partition("=")
+        try:
+            conditions.append(float(value if value else name))
+        except ValueError:
+            continue
+    return (corners.index(corner) if corner in corners else len(corners), corner, conditions)
+
+
 def deck_cells(deck, own):
     """Own cells that a deck simulates, through the copies of the top level that it includes."""
     found = set()
@@ -283,7 +306,12 @@ class Run:
         self.values = read_values(folder / "spec" / "values.csv")
         self.report = read_report(folder / "report.json")
         self.items = spec_items(self.report)
-        self.rows, self.benches, self.cells = read_config(config or ROOT / "signoff" / f"{name}.toml")
+        config = config or ROOT / "signoff" / f"{name}.toml"
+        self.rows, self.benches, self.cells = read_config(config)
+        # signoff writes the cases of a row in the order that they finish, so they are put in a fixed order here
+        corners = read_corners(config)
+        for values in self.values.values():
+            values.sort(key=lambda entry: (place_key(entry[0], corners), entry[1]))
 
     def row_values(self, row):
         if row not in self.values:
@@ -380,7 +408,8 @@ def cell_table(cells):
 def fault_table(runs):
     lines = ["| Fault | Configuration | Caught |", "|---|---|---|"]
     for name, run in runs.items():
-        for item in run.report["checks"]["faults"]["items"]:
+        # in the order of their names, because the report lists them as they finish
+        for item in sorted(run.report["checks"]["faults"]["items"], key=lambda item: item["name"]):
             caught = "yes" if item["status"] == "pass" else "no"
             lines.append(f"| {item['name']} | {name} | {caught}: {item['text'].split(';')[0]} |")
     return lines

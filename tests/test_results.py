@@ -179,3 +179,22 @@ def test_stretch_row_without_its_note_fails(run_folder):
     path.write_text(json.dumps(report))
     with pytest.raises(results.ResultsError):
         demo(run_folder).status("current", set())
+
+
+def test_cases_in_a_fixed_order_whatever_order_they_finished_in(run_folder):
+    values = run_folder / "demo" / "spec" / "values.csv"
+    first = demo(run_folder).values
+    header, *lines = values.read_text().splitlines()
+    values.write_text("\n".join([header] + lines[::-1]) + "\n")
+    assert demo(run_folder).values == first
+    assert [place for place, _, _ in first["margin"]] == ["tt iload=0", "ss_cold iload=2e-05"]
+
+
+def test_faults_in_a_fixed_order(run_folder):
+    run = demo(run_folder)
+    items = [{"name": name, "status": "pass", "text": f"caught by spec:{name}; more"} for name in ("b_fault", "a_fault")]
+    run.report["checks"]["faults"] = {"items": items}
+    assert results.fault_table({"demo": run})[2:] == ["| a_fault | demo | yes: caught by spec:a_fault |",
+                                                       "| b_fault | demo | yes: caught by spec:b_fault |"]
+    run.report["checks"]["faults"]["items"] = items[::-1]
+    assert results.fault_table({"demo": run})[2:][0].startswith("| a_fault |")

@@ -26,3 +26,12 @@ figure = "retention.istby_ua"
 max = 1.0
 unit = "uA"
 stretch = true
+
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "ss_cold"
+
+[[corner]]
+name = "ff_hot"

@@ -146,10 +146,10 @@ aims at failed:
 <!-- typed out by doc/results.py from the sign-off run: results-faults -->
 | Fault | Configuration | Caught |
 |---|---|---|
+| fault_divider_row | annexrail | yes: caught by spec:model_vout: 1.08971 V (at least 1.176, at most 1.224) at ff_hot |
 | fault_miller_cap | annexrail | yes: caught by spec:phase_margin: 13.4249 deg (at least 45) at ss_cold iload=0.0001 |
 | fault_rtl_n_min | annexrail | yes: caught by spec:seq_bench: 71 (at most 0) at tt |
 | fault_rtl_thin_cycle | annexrail | yes: caught by spec:seq_bench: 76 (at most 0) at tt |
-| fault_divider_row | annexrail | yes: caught by spec:model_vout: 1.08971 V (at least 1.176, at most 1.224) at ff_hot |
 | divider_layout_tap | annexrail_div | yes: caught by lvs:annexrail_div: res_high_po: 5 in the layout, 4 in the schematic (parallel ones as one) |
 <!-- end of results-faults -->
 
