@@ -17,6 +17,8 @@ EXPECTED = {
              "handover": 2},
     "retention": {"retention": 2, "standby_current": 2, "retention_mismatch": 4},
     "thin_offset": {"thin_offset": 1},
+    "dc_steady": {"steady_low": 2, "steady_high": 2, "steady_idle": 2},
+    "psrr": {"psrr_10k": 1},
 }
 
 ROW_LINE = re.compile(r"^row \S+, (met|missed|not measured)")

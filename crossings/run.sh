@@ -3,7 +3,7 @@
 set -eu
 out=build/crossings
 corners=${CORNERS:-"ss_cold_hv ff_hot_lv ss_hot_lv ff_cold_hv ss_passives_low ff_passives_high"}
-benches=${BENCHES:-"iq dc_1ma loop wake retention thin_offset"}
+benches=${BENCHES:-"iq dc_1ma loop wake retention thin_offset dc_steady psrr"}
 rm -rf $out
 mkdir -p $out
 

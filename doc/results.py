@@ -76,6 +76,12 @@ LABELS = {
     "release_offsets_high": "highest VOUT in the same window and runs",
     "light_load_offsets_high": "highest VOUT after READY with the wake offsets",
     "light_load_offsets_low": "lowest VOUT in the same runs",
+    "steady_low": "lowest VOUT over the last 20 us at a constant 1 and 2 mA",
+    "steady_high": "highest VOUT in the same window",
+    "steady_idle": "input less load in the same window",
+    "steady_mismatch_low": "lowest VOUT at a constant 1 mA, every one of 30 samples",
+    "steady_mismatch_high": "highest VOUT in the same runs",
+    "steady_mismatch_idle": "input less load in the same runs",
 }
 
 # Datasheet lines: parameter, conditions, rows (of the main run, or CELL:ROW of a cell's own run), and the
@@ -94,6 +100,8 @@ ELECTRICAL = [
     ("Output with no load", "30 mismatch samples, mean -3 and +3 sigma, lowest and highest over 2 us",
      ["vout_noload_low", "vout_noload_high"], "min max"),
     ("Supply current after a release", "input less load, last 2 us of the run", ["idle_after_release"], "min max"),
+    ("Output at a constant load", "1 and 2 mA, lowest and highest over the last 20 us of 40 us",
+     ["steady_low", "steady_high"], "min max"),
     ("Supply rejection", "10 kHz, 1 mA", ["psrr_10k"], "min"),
     ("Quiescent current", "active, input less load, 0.1 and 2 mA", ["iq"], "typ"),
     ("Standby current", "input less load, 27 C, 0 and 20 uA", ["standby_current"], "typ"),

@@ -112,6 +112,6 @@ def test_corner_that_was_not_run_is_named(tmp_path):
 
 
 def test_unknown_bench_stops(tmp_path):
-    status, _, err = check(sweep(tmp_path), benches="wake psrr")
+    status, _, err = check(sweep(tmp_path), benches="wake step")
     assert status == 2
-    assert "psrr" in err
+    assert "step" in err

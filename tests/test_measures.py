@@ -32,6 +32,18 @@ def run(deck, tmp_path, params=None):
     return figures, output
 
 
+def run_broken(deck, tmp_path, replacements):
+    """Runs a copy of a case deck with each text replaced, so that a node or a source is missing."""
+    text = (CASES / deck).read_text()
+    for old, new in replacements:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / "source" / deck
+    path.parent.mkdir()
+    path.write_text(text)
+    return run(str(path), tmp_path)
+
+
 def test_wake_takes_last_crossing_and_supply_draw(tmp_path):
     figures, _ = run("wake_measures.sp", tmp_path)
     assert figures["t_wake_us"] == pytest.approx(0.52, abs=0.002)

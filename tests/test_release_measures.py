@@ -1,7 +1,7 @@
 """Known-answer runs of the load-release and no-load figures (release_measures.spice, noload_measures.spice)."""
 import pytest
 
-from test_measures import CASES, run as run_case
+from test_measures import run as run_case, run_broken
 
 
 def release(tmp_path, params=None):
@@ -13,14 +13,7 @@ def noload(tmp_path, params=None):
 
 
 def broken(tmp_path, deck, replacements):
-    text = (CASES / deck).read_text()
-    for old, new in replacements:
-        assert old in text, old
-        text = text.replace(old, new)
-    path = tmp_path / "source" / deck
-    path.parent.mkdir()
-    path.write_text(text)
-    return run_case(str(path), tmp_path)
+    return run_broken(deck, tmp_path, replacements)
 
 
 # load release
