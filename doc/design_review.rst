@@ -252,7 +252,7 @@ overview's results table.
        claimed every row while six benches ran.
      - record claims more than was run
      - The script counts every figure it expects and fails on a missing one; the note names the rows that ran.
-       The two tightest crossing corners run in CI.
+       Three crossing corners run in CI.
      - configuration annexrail_crossings; crossings/check.py and its tests
    * - E6
      - stale labels: ready_time called schematic, standby current credited to the iq bench, the entry peak given
@@ -431,3 +431,8 @@ last column that the circuit work adds are marked as such; until then the case s
      - work too large to land
      - Four landings in order: checks and figures, the loop, the reference and stop comparator, standby.
      - one landing each
+   * - H1
+     - ff, 1.62 V, 85 C: the detector's first stage barely cleared its second stage's trip; OVER toggled.
+     - binding rows missed
+     - W/L-1 loads, a matched second stage, a wider tail.
+     - ff_hot_lv in CI crossings; psrr_10k, dc_steady rows

@@ -52,27 +52,39 @@ XMSENSEM IA SENSE VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 p
 
 * overshoot detector
 * FBO is the divider tap one unit below FB, so the detector trips at 1.228 V, above the 24 mV window. Its low
-* 3 sigma still reaches the highest no-load level at ff_hot (see the overshoot detector note). OVER boosts the amplifier's bias in annexrail_bias, so that after a load release the amplifier
-* slews G up at once instead of at the light-load bias that the pass current asks for.
-XMOREF IBO IBO VIN VIN sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOTAIL OTAIL IBO VIN VIN sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA
-XMOINO OCO FBO OTAIL VIN sky130_fd_pr__pfet_01v8_lvt L=3 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMOINR OMIR VREF OTAIL VIN sky130_fd_pr__pfet_01v8_lvt L=3 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMOLOADD OMIR OMIR VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOLOADO OCO OMIR VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 3 sigma still reaches the highest no-load level at ff_hot (see the overshoot detector note). OVER boosts the
+* amplifier's bias in annexrail_bias, so that after a load release the amplifier slews G up at once instead of at
+* the light-load bias that the pass current asks for. Operating points are at tt in steady regulation, where FBO
+* sits 14 mV below VREF.
+XMOREF IBO IBO VIN VIN sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.6 uA, IB_OVER
+* 4.3 uA: on a release the first stage's speed at small overdrive follows the pair's gm, and the 4 um tail's
+* 2.6 uA answered in 71 to 82 ns. Four times XMOREF's width gives 2.6 times its current: the wider device's
+* threshold sits 40 mV higher.
+XMOTAIL OTAIL IBO VIN VIN sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4.3 uA
+* 60/3 lvt for an offset sigma near 1.2 mV; OTAIL sits at VREF plus its |VGS|, 1.22 V (1.04 V at ff, 1.62 V,
+* 85 C). Two fingers share one drain, which halves the junction on OCO.
+XMOINO OCO FBO OTAIL VIN sky130_fd_pr__pfet_01v8_lvt L=3 W=60 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16
+XMOINR OMIR VREF OTAIL VIN sky130_fd_pr__pfet_01v8_lvt L=3 W=60 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16
+* W/L of 1, so that the mirror sits low, at 0.65 V (0.63 V at ff, 1.62 V, 85 C), 2.1 uA each: OCO can rise
+* only to about OTAIL - 80 mV, 1.13 V here, and stays 0.32 V or more above the mirror, near which the second
+* stage trips, at the sign-off corners and at ff, 1.62 V, 85 C. L of 8 keeps their mismatch small beside the
+* pair's.
+XMOLOADD OMIR OMIR VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMOLOADO OCO OMIR VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* second stage trips where the pair balances: the load's W/L against half the tail current
-* It is small, so that OCO is light and the detector answers within some 100 ns.
-XMOS2N OCO2 OCO VSS VSS sky130_fd_pr__nfet_01v8 L=5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOS2P OCO2 IBO VIN VIN sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
+* second stage: half the load's W/L against XMOS2P's 1.6 uA, so it trips close to where the pair balances
+* Smallest width, so that OCO is light and the detector answers a release within 48 to 74 ns. With OCO at
+* 1.13 V it holds OCO2 at 29 mV.
+XMOS2N OCO2 OCO VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOS2P OCO2 IBO VIN VIN sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.6 uA
 
-* OVERB = NAND(PASS_EN, OCO2); the SINK names are left from a rail sink that this logic drove once
-XMSINKP1 OVERB PASS_EN VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSINKP2 OVERB OCO2 VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSINKN1 OVERB OCO2 OVERS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSINKN2 OVERS PASS_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSINKIP OVER OVERB VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSINKIN OVER OVERB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* OVERB = NAND(PASS_EN, OCO2), OVER its inverse; OVERB is at VIN and OVER at 0 V in steady regulation
+XMOVERBP1 OVERB PASS_EN VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOVERBP2 OVERB OCO2 VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOVERBN1 OVERB OCO2 OVERS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOVERBN2 OVERS PASS_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOVERP OVER OVERB VIN VIN sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOVERN OVER OVERB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * active bleed, on with PASS_EN
 * About 9 uA keeps the ceiling current under the rail's smallest draw from PREP on, at every corner, so the rail
@@ -95,5 +107,5 @@ COCO OCO 0 3f
 COCO2 OCO2 0 3f
 COVERB OVERB 0 2f
 COVERS OVERS 0 1f
-CSINK OVER 0 3f
+COVER OVER 0 3f
 .ends annexrail_pass

@@ -51,13 +51,13 @@ row; Where gives the corner and case of the worst figure.
 | vout_1ma, output at 1 mA, 3 sigma of 30 mismatch samples | 1.176 to 1.224 V | 1.1874 to 1.2104 V | ss_cold, 3 sigma of 30 samples | extracted | met |
 | vout_1ma_12mv, the same within 12 mV (stretch) | 1.188 to 1.212 V | 1.1874 to 1.2104 V | ss_cold, 3 sigma of 30 samples | extracted | missed (stretch) |
 | ea_offset, amplifier offset sigma | at most 2.5 mV | 1.78 mV | tt, sigma of 30 samples | extracted | met |
-| phase_margin, loop at 0.1 and 2 mA | at least 45 deg | 56.4 deg | ss_cold, 2 mA | extracted | met |
-| undershoot, load step 0.1 to 2 mA in 1 us | at most 150 mV | 55.0 mV | ff_hot | extracted | met |
+| phase_margin, loop at 0.1 and 2 mA | at least 45 deg | 57.9 deg | ss_cold, 2 mA | extracted | met |
+| undershoot, load step 0.1 to 2 mA in 1 us | at most 150 mV | 55.2 mV | ff_hot | extracted | met |
 | psrr_10k, supply rejection at 10 kHz and 1 mA | at least 40 dB | 43.8 dB | ss_cold | extracted | met |
-| wake_time, wake from retention, 0 and 20 uA | at most 1 us | 0.737 us | ss_cold, 0 uA | extracted | met |
-| wake_overshoot, highest VOUT in the wake | at most 1.26 V | 1.2198 V | ff_hot, 0 uA | extracted | met |
-| wake_inrush, peak input current in the wake | at most 15 mA | 2.09 mA | ff_hot, 20 uA | extracted | met |
-| iq, active, input less load, 0.1 and 2 mA (tt) | at most 110 uA | 64.8 uA | tt, 2 mA | extracted | met |
+| wake_time, wake from retention, 0 and 20 uA | at most 1 us | 0.734 us | ss_cold, 0 uA | extracted | met |
+| wake_overshoot, highest VOUT in the wake | at most 1.26 V | 1.2204 V | ff_hot, 0 uA | extracted | met |
+| wake_inrush, peak input current in the wake | at most 15 mA | 2.08 mA | ff_hot, 20 uA | extracted | met |
+| iq, active, input less load, 0.1 and 2 mA (tt) | at most 110 uA | 66.5 uA | tt, 2 mA | extracted | met |
 | standby_current, standby, input less load, 27 C (stretch) | at most 1 uA | 1.97 uA | tt, 20 uA | extracted | missed (stretch) |
 | retention, rail in standby, 0 and 20 uA | 0.8 to 1 V | 0.8805 to 0.9238 V | ss_cold, 0 uA | extracted | met |
 | cout_mim, output MIM capacitance (tt) | at most 100 pF | 20.1 pF | tt | schematic | met |
@@ -70,35 +70,38 @@ release and of the light-load work (the design review):
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | ready_time, READY after the SLEEP edge, clock of 100 and 102 ns | at most 1 us | 0.918 us | ss_cold, 102 ns clock, 0 uA | extracted | met |
-| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 47.7 mV | tt, 102 ns clock, 0 uA | extracted | met |
+| ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 47.3 mV | tt, 100 ns clock, 0 uA | extracted | met |
 | thin_offset, stop comparator offset sigma (tt) | at most 1.5 mV | 1.70 mV | tt, sigma of 30 samples | schematic | missed, pending |
-| wake_offset_time, wake time, amplifier and stop comparator offsets at 3 sigma of their bars | at most 1 us | 0.742 us | ss_cold, 0 uA, amplifier -7.5 mV, stop -4.5 mV | extracted | met |
-| wake_offset_overshoot, highest VOUT in the same runs | at most 1.26 V | 1.2417 V | ff_hot, 0 uA, amplifier +7.5 mV, stop -4.5 mV | extracted | met |
+| wake_offset_time, wake time, amplifier and stop comparator offsets at 3 sigma of their bars | at most 1 us | 0.738 us | ss_cold, 0 uA, amplifier -7.5 mV, stop -4.5 mV | extracted | met |
+| wake_offset_overshoot, highest VOUT in the same runs | at most 1.26 V | 1.2422 V | ff_hot, 0 uA, amplifier +7.5 mV, stop -4.5 mV | extracted | met |
 | ea_swing, lowest gate voltage with 60 dB of gain | at most 0.32 V | 0.4194 V | ff_hot | extracted | missed, pending |
-| light_load_high, highest VOUT 0.5 to 5 us after READY | 1.176 to 1.224 V | 1.2017 to 1.2100 V | ff_hot, 0 uA | extracted | met |
+| light_load_high, highest VOUT 0.5 to 5 us after READY | 1.176 to 1.224 V | 1.2017 to 1.2102 V | ff_hot, 0 uA | extracted | met |
 | light_load_low, lowest VOUT in the same window | 1.176 to 1.224 V | 1.1989 to 1.2004 V | ss_cold, 20 uA | extracted | met |
-| handover, last thin stop before THIN_EN falls | at least 100 ns | 148 ns | ss_cold, 0 uA | extracted | met |
-| handover_offsets, the same with offsets at 3 sigma | at least 0 ns | 113 ns | ss_cold, 0 uA, amplifier -7.5 mV, stop +4.5 mV | extracted | met |
+| handover, last thin stop before THIN_EN falls | at least 100 ns | 151 ns | ss_cold, 0 uA | extracted | met |
+| handover_offsets, the same with offsets at 3 sigma | at least 0 ns | 116 ns | ss_cold, 0 uA, amplifier -7.5 mV, stop +4.5 mV | extracted | met |
 | entry_low, lowest VOUT in standby entry from 2 mA | at least 0.8 V | 0.8797 V | ff_hot, 20 uA | extracted | met |
-| entry_high, highest VOUT in the same runs | at most 1.26 V | 1.2526 V | ss_cold, 0 uA | extracted | met |
+| entry_high, highest VOUT in the same runs | at most 1.26 V | 1.2464 V | ff_hot, 0 uA | extracted | met |
 | retention_mismatch, retention, 3 sigma of 30 samples | 0.8 to 1 V | 0.8632 to 0.9419 V | ss_cold, 0 uA, 3 sigma of 30 samples | extracted | met |
-| phase_margin_light, loop at 0 and 20 uA | at least 45 deg | 45.8 deg | tt, 0 uA | extracted | met |
-| release_peak, highest VOUT, 2 mA to 0.1 mA or to 0 in 1 us | at most 1.26 V | 1.2412 V | ss_cold, to 0 uA | extracted | met |
-| release_settle, from the release edge's end back inside 1.176 to 1.224 V for good | at most 5 us | 0.448 us | ss_cold, to 0 uA | extracted | met |
-| idle_after_release, input less load at the end of the release | at most 110 uA | 51.2 uA | ff_hot, to 0.1 mA | extracted | met |
-| vout_noload_low, lowest VOUT with no load, 3 sigma of 30 samples | 1.176 to 1.224 V | 1.1867 to 1.2146 V | ff_hot, 3 sigma of 30 samples | extracted | met |
-| vout_noload_high, highest VOUT with no load, 3 sigma of 30 samples | 1.176 to 1.224 V | 1.1867 to 1.2149 V | ff_hot, 3 sigma of 30 samples | extracted | met |
-| vout_noload_drift, no-load drift over the last 5 us, every sample | at most 0.1 mV | 0.465 mV | ff_hot, sample 27 | extracted | missed, pending |
-| idle_after_noload, input less load at the end of the no-load run, every sample | at most 110 uA | 186 uA | ff_hot, sample 27 | extracted | missed, pending |
-| over_offset, overshoot detector offset sigma (tt) | at most 1.5 mV | 1.20 mV | tt, sigma of 30 samples | schematic | met |
-| release_mismatch, release to 0, 3 sigma of 30 samples (tt) | at most 1.26 V | 1.2490 V | tt, to 0 uA, 3 sigma of 30 samples | extracted | met |
-| release_offsets, release peak, amplifier and detector offsets at 3 sigma of their bars | at most 1.26 V | 1.2606 V | tt, to 0 uA, amplifier -7.5 mV, detector +4.5 mV | extracted | missed, pending |
+| phase_margin_light, loop at 0 and 20 uA | at least 45 deg | 45.7 deg | tt, 0 uA | extracted | met |
+| release_peak, highest VOUT, 2 mA to 0.1 mA or to 0 in 1 us | at most 1.26 V | 1.2353 V | ss_cold, to 0 uA | extracted | met |
+| release_settle, from the release edge's end back inside 1.176 to 1.224 V for good | at most 5 us | 0.361 us | ss_cold, to 0 uA | extracted | met |
+| idle_after_release, input less load at the end of the release | at most 110 uA | 53.3 uA | ff_hot, to 0.1 mA | extracted | met |
+| vout_noload_low, lowest VOUT with no load, 3 sigma of 30 samples | 1.176 to 1.224 V | 1.1867 to 1.2147 V | ff_hot, 3 sigma of 30 samples | extracted | met |
+| vout_noload_high, highest VOUT with no load, 3 sigma of 30 samples | 1.176 to 1.224 V | 1.1867 to 1.2147 V | ff_hot, 3 sigma of 30 samples | extracted | met |
+| vout_noload_drift, no-load drift over the last 5 us, every sample | at most 0.1 mV | 0.013 mV | tt, sample 6 | extracted | met |
+| idle_after_noload, input less load at the end of the no-load run, every sample | at most 110 uA | 52.0 uA | ff_hot, sample 12 | extracted | met |
+| steady_low, lowest VOUT over the last 20 us at a constant 1 and 2 mA | 1.176 to 1.224 V | 1.1986 to 1.1989 V | ff_hot, 1 mA | extracted | met |
+| steady_high, highest VOUT in the same window | 1.176 to 1.224 V | 1.1986 to 1.1989 V | ff_hot, 1 mA | extracted | met |
+| steady_idle, input less load in the same window | at most 110 uA | 77.1 uA | ff_hot, 2 mA | extracted | met |
+| over_offset, overshoot detector offset sigma (tt) | at most 1.5 mV | 1.26 mV | tt, sigma of 30 samples | schematic | met |
+| release_mismatch, release to 0, 3 sigma of 30 samples (tt) | at most 1.26 V | 1.2406 V | tt, to 0 uA, 3 sigma of 30 samples | extracted | met |
+| release_offsets, release peak, amplifier and detector offsets at 3 sigma of their bars | at most 1.26 V | 1.2553 V | tt, to 0 uA, amplifier -7.5 mV, detector +4.5 mV | extracted | met |
 | release_offsets_low, lowest VOUT 23 to 25 us after the release, the same runs | 1.176 to 1.224 V | 1.1838 to 1.2180 V | ff_hot, to 0 uA, amplifier +7.5 mV, detector +4.5 mV | extracted | met |
 | release_offsets_high, highest VOUT in the same window and runs | 1.176 to 1.224 V | 1.1838 to 1.2180 V | ff_hot, to 0 uA, amplifier +7.5 mV, detector +4.5 mV | extracted | met |
 | release_offsets_settle, the same with amplifier and detector offsets | at most 5 us | 2.14 us | ss_cold, to 0 uA, amplifier -7.5 mV, detector +4.5 mV | extracted | met |
-| idle_after_offsets, the same with amplifier and detector offsets | at most 110 uA | 187 uA | ff_hot, to 0.1 mA, amplifier +7.5 mV, detector -4.5 mV | extracted | missed, pending |
-| light_load_offsets_high, highest VOUT after READY with the wake offsets | 1.176 to 1.224 V | 1.1862 to 1.2292 V | ff_hot, 0 uA, amplifier +7.5 mV, stop -4.5 mV | extracted | missed, pending |
-| light_load_offsets_low, lowest VOUT in the same runs | 1.176 to 1.224 V | 1.1777 to 1.2153 V | ss_cold, 0 uA, amplifier -7.5 mV, stop +4.5 mV | extracted | met |
+| idle_after_offsets, the same with amplifier and detector offsets | at most 110 uA | 186 uA | ff_hot, to 0 uA, amplifier +7.5 mV, detector -4.5 mV | extracted | missed, pending |
+| light_load_offsets_high, highest VOUT after READY with the wake offsets | 1.176 to 1.224 V | 1.1862 to 1.2294 V | ff_hot, 0 uA, amplifier +7.5 mV, stop -4.5 mV | extracted | missed, pending |
+| light_load_offsets_low, lowest VOUT in the same runs | 1.176 to 1.224 V | 1.1776 to 1.2154 V | ss_cold, 0 uA, amplifier -7.5 mV, stop +4.5 mV | extracted | met |
 <!-- end of results-project -->
 
 The real-number model, the sequencer's own benches and its flow:
@@ -116,19 +119,29 @@ The real-number model, the sequencer's own benches and its flow:
 | model_entry, standby entry time at 20 uA, model against transistors | at most 20 % | 3.48 % | ss_cold | model | met |
 <!-- end of results-model -->
 
-signoff/annexrail_crossings.toml runs the wake and loop benches at the two tightest crossing corners, ss_cold_hv
-(ss, 1.98 V, -20 C) and ss_hot_lv (ss, 1.62 V, 85 C), both with res and cap high:
+signoff/annexrail_crossings.toml runs the wake, loop, supply-rejection and constant-load benches at three crossing
+corners: ss_cold_hv (ss, 1.98 V, -20 C) and ss_hot_lv (ss, 1.62 V, 85 C), both with res and cap high, which have
+the least loop and hand-over margin, and ff_hot_lv (ff, 1.62 V, 85 C, res and cap low), where the overshoot
+detector's first stage has the least headroom. These corners return the bias generator's 10 Mohm and 1 pF to VIN,
+the sign-off corners to ground:
 
 <!-- typed out by doc/results.py from the sign-off run: results-crossings -->
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| wake_time, wake from retention, 0 and 20 uA | at most 1 us | 0.631 us | ss_hot_lv, 0 uA | extracted | met |
-| wake_overshoot, highest VOUT in the wake | at most 1.26 V | 1.2079 V | ss_cold_hv, 20 uA | extracted | met |
-| handover, last thin stop before THIN_EN falls | at least 100 ns | 261 ns | ss_hot_lv, 0 uA | extracted | met |
-| light_load_high, highest VOUT 0.5 to 5 us after READY | 1.176 to 1.224 V | 1.2030 to 1.2044 V | ss_hot_lv, 0 uA | extracted | met |
+| wake_time, wake from retention, 0 and 20 uA | at most 1 us | 0.621 us | ss_hot_lv, 0 uA | extracted | met |
+| wake_overshoot, highest VOUT in the wake | at most 1.26 V | 1.2167 V | ff_hot_lv, 20 uA | extracted | met |
+| handover, last thin stop before THIN_EN falls | at least 100 ns | 272 ns | ss_hot_lv, 0 uA | extracted | met |
+| light_load_high, highest VOUT 0.5 to 5 us after READY | 1.176 to 1.224 V | 1.2030 to 1.2107 V | ff_hot_lv, 0 uA | extracted | met |
 | light_load_low, lowest VOUT in the same window | 1.176 to 1.224 V | 1.1929 to 1.1999 V | ss_cold_hv, 20 uA | extracted | met |
-| phase_margin, loop at 0.1 and 2 mA | at least 45 deg | 47.1 deg | ss_cold_hv, 2 mA | extracted | met |
-| phase_margin_light, loop at 0 and 20 uA | at least 45 deg | 42.3 deg | ss_hot_lv, 0 uA | extracted | missed, pending |
+| phase_margin, loop at 0.1 and 2 mA | at least 45 deg | 47.7 deg | ss_cold_hv, 2 mA | extracted | met |
+| phase_margin_light, loop at 0 and 20 uA | at least 45 deg | 42.1 deg | ss_hot_lv, 0 uA | extracted | missed, pending |
+| psrr_10k, supply rejection at 10 kHz and 1 mA | at least 40 dB | 42.0 dB | ss_hot_lv | extracted | met |
+| steady_low, lowest VOUT over the last 20 us at a constant 1 and 2 mA | 1.176 to 1.224 V | 1.1985 to 1.1990 V | ff_hot_lv, 1 mA | extracted | met |
+| steady_high, highest VOUT in the same window | 1.176 to 1.224 V | 1.1985 to 1.1990 V | ff_hot_lv, 1 mA | extracted | met |
+| steady_idle, input less load in the same window | at most 110 uA | 71.3 uA | ff_hot_lv, 2 mA | extracted | met |
+| steady_mismatch_low, lowest VOUT at a constant 1 mA, every one of 30 samples | 1.176 to 1.224 V | 1.1926 to 1.2056 V | ff_hot_lv, 1 mA, sample 25 | extracted | met |
+| steady_mismatch_high, highest VOUT in the same runs | 1.176 to 1.224 V | 1.1926 to 1.2056 V | ff_hot_lv, 1 mA, sample 25 | extracted | met |
+| steady_mismatch_idle, input less load in the same runs | at most 110 uA | 66.1 uA | ff_hot_lv, 1 mA, sample 26 | extracted | met |
 <!-- end of results-crossings -->
 
 The drawn cells have configurations of their own, each with one row on the cell alone:
@@ -147,15 +160,16 @@ aims at failed:
 | Fault | Configuration | Caught |
 |---|---|---|
 | fault_divider_row | annexrail | yes: caught by spec:model_vout: 1.08971 V (at least 1.176, at most 1.224) at ff_hot |
-| fault_miller_cap | annexrail | yes: caught by spec:phase_margin: 13.4249 deg (at least 45) at ss_cold iload=0.0001 |
+| fault_miller_cap | annexrail | yes: caught by spec:phase_margin: 13.3286 deg (at least 45) at ss_cold iload=0.0001 |
 | fault_rtl_n_min | annexrail | yes: caught by spec:seq_bench: 71 (at most 0) at tt |
 | fault_rtl_thin_cycle | annexrail | yes: caught by spec:seq_bench: 76 (at most 0) at tt |
 | divider_layout_tap | annexrail_div | yes: caught by lvs:annexrail_div: res_high_po: 5 in the layout, 4 in the schematic (parallel ones as one) |
 <!-- end of results-faults -->
 
-`make crossings` (outside CI) runs six benches (iq, dc_1ma, loop, wake, retention and thin_offset) at six crossing
-corners and fails on any missing figure. The crossings note records the sweep as it was last run, before the
-light-load and release work, and says which rows ran; it has not been run again with the present circuit. Rows
+`make crossings` (outside CI) runs eight benches (iq, dc_1ma, loop, wake, retention, thin_offset, dc_steady and
+psrr) at six crossing corners and fails on any missing figure. The crossings note records the sweep as it was last
+run, before the light-load and release work, and says which rows ran; of the present circuit only dc_steady and
+psrr have been run there. Rows
 that are missed stand in signoff/pending with their figures, so their runs end SIGNOFF OPEN. Only a last line of
 SIGNOFF PASS is signed off. The [datasheet](doc/datasheet.md) gives the characteristics, the error budget, the area
 and the main curves; its electrical table and error budget are typed out from the same run, and its curves were
@@ -237,7 +251,10 @@ crossover. Three parts keep the loop stable and accurate there:
 On a load release the amplifier has to lift G quickly while its bias is low. An overshoot detector in
 annexrail_pass compares FBO, the divider tap one unit below FB, with VREF, so it trips at 1.228 V, and turns on
 the amplifier's boost for some 3 us. The release bench drops the load from 2 mA to 0.1 mA or to nothing in 1 us
-and prints the highest VOUT and the time until the rail is back inside 1.176 to 1.224 V.
+and prints the highest VOUT and the time until the rail is back inside 1.176 to 1.224 V. In steady regulation
+the detector's first stage sits 0.32 V or more above its second stage's trip, so the detector stays off at a
+constant load; the dc_steady bench holds 1 and 2 mA for 40 us and its rows judge the rail and the supply current
+over the last 20 us, at the sign-off corners and the crossing corners in CI.
 
 The quiescent current at 0.1 mA and tt is divided between the blocks by the iq bench itself, which simulates a
 copy of the top level with a 0 V source in every block's VIN and VOUT pin (benches/include/annexrail_ammeters.spice,
@@ -248,13 +265,13 @@ shares add up to the iq row's figure:
 | Part | Current |
 |---|---|
 | amplifier, with the bias that it sinks into annexrail_bias and the sense replica | 19.9 uA |
-| pass block: active bleed, overshoot detector, preset and sense replicas | 15.4 uA |
+| pass block: active bleed, overshoot detector, preset and sense replicas | 17.2 uA |
 | divider | 7.35 uA |
 | retention clamp, its trim loop and bleed | 0.424 uA |
 | thin segment and stop comparator, off | 0.002 uA |
 | Miller network switches | 0.001 uA |
 | bias block, from VIN (IBIAS feeds it) | 0.000 uA |
-| total, as the iq row reads it | 43.1 uA |
+| total, as the iq row reads it | 44.8 uA |
 <!-- end of results-iq -->
 
 ### Entering standby
@@ -299,7 +316,7 @@ out by netlist/gen_div.py and netlist/gen_clamp.py (`make netlists`).
 annexrail_ea and annexrail_div are also drawn, by the Magic scripts in layout/, and every bench that includes them
 simulates their extracted netlists (capacitance only).
 The benches are plain ngspice decks under benches/. Their conventions: VIN through 1 ohm and 2 nH, VREF through
-1 kohm, a 10 uA IBIAS with 10 Mohm and 1 pF, the SRAM load as a current sink in parallel with 200 pF, and a 10 MHz
+1 kohm, a 10 uA IBIAS with 10 Mohm and 1 pF (to ground, or to VIN at the crossing corners), the SRAM load as a current sink in parallel with 200 pF, and a 10 MHz
 clock with 2 ns edges. The whole-circuit benches (func, wake, wake_ready, wake_offsets, standby_entry) run the sequencer in d_cosim, and its outputs reach the
 regulator through dac bridges and sky130_fd_sc_hd__buf_2 buffers supplied from VIN.
 

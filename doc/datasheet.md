@@ -104,31 +104,32 @@ commit 9c260c1, extracted).
 | Amplifier offset, sigma | 30 mismatch samples |  | 1.78 |  | mV | extracted (dc_1ma) |
 | Amplifier gain at 1 kHz | amplifier alone, 8 pF on its output | 62.9 | 64.0 | 64.1 | dB | cell (ea_gain) |
 | Divider ratio FB/VOUT | 30 mismatch samples, mean -3 and +3 sigma | 0.49952 |  | 0.50095 |  | cell (div_ratio) |
-| Phase margin | 0.1 and 2 mA | 56.4 |  | 100 | deg | extracted (loop) |
-| Phase margin at light load | 0 and 20 uA | 45.8 |  | 60.2 | deg | extracted (loop) |
-| Undershoot | load step 0.1 to 2 mA in 1 us |  |  | 55.0 | mV | extracted (step) |
-| Release peak | 2 mA to 0.1 mA or to 0 in 1 us | 1.2236 |  | 1.2412 | V | extracted (release) |
-| Settling after a release | back inside 1.176 to 1.224 V from the edge's end | 0 |  | 0.448 | us | extracted (release) |
-| Output with no load | 30 mismatch samples, mean -3 and +3 sigma, lowest and highest over 2 us | 1.1867 |  | 1.2149 | V | extracted (dc_noload) |
-| Supply current after a release | input less load, last 2 us of the run | 34.7 |  | 51.2 | uA | extracted (release) |
+| Phase margin | 0.1 and 2 mA | 57.9 |  | 101 | deg | extracted (loop) |
+| Phase margin at light load | 0 and 20 uA | 45.7 |  | 60.1 | deg | extracted (loop) |
+| Undershoot | load step 0.1 to 2 mA in 1 us |  |  | 55.2 | mV | extracted (step) |
+| Release peak | 2 mA to 0.1 mA or to 0 in 1 us | 1.2300 |  | 1.2353 | V | extracted (release) |
+| Settling after a release | back inside 1.176 to 1.224 V from the edge's end | 0 |  | 0.361 | us | extracted (release) |
+| Output with no load | 30 mismatch samples, mean -3 and +3 sigma, lowest and highest over 2 us | 1.1867 |  | 1.2147 | V | extracted (dc_noload) |
+| Supply current after a release | input less load, last 2 us of the run | 36.0 |  | 53.3 | uA | extracted (release) |
+| Output at a constant load | 1 and 2 mA, lowest and highest over the last 20 us of 40 us | 1.1986 |  | 1.1989 | V | extracted (dc_steady) |
 | Supply rejection | 10 kHz, 1 mA | 43.8 |  |  | dB | extracted (psrr) |
-| Quiescent current | active, input less load, 0.1 and 2 mA |  | 43.1, 64.8 |  | uA | extracted (iq) |
+| Quiescent current | active, input less load, 0.1 and 2 mA |  | 44.8, 66.5 |  | uA | extracted (iq) |
 | Standby current | input less load, 27 C, 0 and 20 uA |  | 1.95, 1.97 |  | uA | extracted (retention) |
 | Retention level | standby, 0 and 20 uA | 0.8805 |  | 0.9238 | V | extracted (retention) |
 | Retention level with mismatch | 30 samples, mean -3 and +3 sigma | 0.8632 |  | 0.9419 | V | extracted (retention) |
-| Wake-up time to 1.164 V | from the SLEEP edge, 0 and 20 uA | 0.489 |  | 0.737 | us | extracted (wake) |
-| Wake-up peak | 0 and 20 uA | 1.2035 |  | 1.2198 | V | extracted (wake) |
-| Wake-up input current peak | 0 and 20 uA | 1.16 |  | 2.09 | mA | extracted (wake) |
-| Wake-up time with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 0.357 |  | 0.742 | us | extracted (wake_offsets) |
-| Wake-up peak with offsets | the same runs | 1.1906 |  | 1.2417 | V | extracted (wake_offsets) |
+| Wake-up time to 1.164 V | from the SLEEP edge, 0 and 20 uA | 0.494 |  | 0.734 | us | extracted (wake) |
+| Wake-up peak | 0 and 20 uA | 1.2035 |  | 1.2204 | V | extracted (wake) |
+| Wake-up input current peak | 0 and 20 uA | 1.15 |  | 2.08 | mA | extracted (wake) |
+| Wake-up time with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 0.357 |  | 0.738 | us | extracted (wake_offsets) |
+| Wake-up peak with offsets | the same runs | 1.1905 |  | 1.2422 | V | extracted (wake_offsets) |
 | READY after the SLEEP edge | WAKE_CYCLES 6, clock 100 and 102 ns | 0.899 |  | 0.918 | us | extracted (wake_ready) |
-| Rail fall at READY | load ramped to 2 mA in 1 us from READY | 26.8 |  | 47.7 | mV | extracted (wake_ready) |
-| Light-load rail after READY | 0.5 to 5 us after READY, 0 and 20 uA | 1.1989 |  | 1.2100 | V | extracted (wake) |
-| Hand-over margin | last thin stop before THIN_EN falls | 148 |  | 410 | ns | extracted (wake) |
-| Hand-over margin with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 113 |  | 546 | ns | extracted (wake_offsets) |
+| Rail fall at READY | load ramped to 2 mA in 1 us from READY | 27.4 |  | 47.3 | mV | extracted (wake_ready) |
+| Light-load rail after READY | 0.5 to 5 us after READY, 0 and 20 uA | 1.1989 |  | 1.2102 | V | extracted (wake) |
+| Hand-over margin | last thin stop before THIN_EN falls | 151 |  | 405 | ns | extracted (wake) |
+| Hand-over margin with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 116 |  | 546 | ns | extracted (wake_offsets) |
 | Stop comparator offset, sigma | 30 mismatch samples |  | 1.70 |  | mV | schematic (thin_offset) |
-| Overshoot detector offset, sigma | 30 mismatch samples |  | 1.20 |  | mV | schematic (over_offset) |
-| Rail during standby entry | from 2 mA, load off over the drain | 0.8797 |  | 1.2526 | V | extracted (standby_entry) |
+| Overshoot detector offset, sigma | 30 mismatch samples |  | 1.26 |  | mV | schematic (over_offset) |
+| Rail during standby entry | from 2 mA, load off over the drain | 0.8797 |  | 1.2464 | V | extracted (standby_entry) |
 | On-chip output capacitance | MIM array |  | 20.1 |  | pF | schematic (cout) |
 | Model output at 1 mA |  | 1.1986 |  | 1.1989 | V | model (model) |
 | Model against transistors | 0.1, 0.3, 0.7, 1.5 and 2 mA | 0.030 |  | 0.203 | mV | model (model) |
@@ -181,14 +182,14 @@ spread agree, the mismatch of the other blocks adds little. The specification's 
 |---|---|---|
 | annexrail_ea | 5556 um2 | drawn (layout/annexrail_ea.tcl) |
 | annexrail_div | 8619 um2 | drawn (layout/annexrail_div.tcl) |
-| annexrail_pass | 12210 um2 | estimate |
+| annexrail_pass | 12520 um2 | estimate |
 | annexrail_cout | 17710 um2 | estimate |
 | annexrail_cc | 7090 um2 | estimate |
 | annexrail_wake | 2300 um2 | estimate |
 | annexrail_clamp | 8870 um2 | estimate |
 | annexrail_bias | 1610 um2 | estimate |
 | annexrail_seq | 3600 um2 (60 x 60 um die, 120 cells besides fill) | flow |
-| Total | about 67600 um2 | |
+| Total | about 67900 um2 | |
 
 The estimates come from doc/estimate_area.py, run on the netlists committed with this datasheet as
 

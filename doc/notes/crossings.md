@@ -13,7 +13,7 @@ against process, and the passives against the transistors.
 | ss_passives_low | ss | 1.62 V | -20 C | low |
 | ff_passives_high | ff | 1.98 V | 85 C | high |
 
-`make crossings` runs six benches at each of these corners, from crossings/annexrail_crossings.toml, which includes
+`make crossings` runs eight benches at each of these corners, from crossings/annexrail_crossings.toml, which includes
 the sign-off configuration and adds the corners. Every row of those benches is judged there, including the rows that
 the sign-off holds at typical alone:
 
@@ -26,16 +26,18 @@ the sign-off holds at typical alone:
 | retention | retention, standby_current | 0 and 20 uA |
 | retention | retention_mismatch | 0 and 20 uA, 30 mismatch samples |
 | thin_offset | thin_offset | 30 mismatch samples |
+| dc_steady | steady_low, steady_high, steady_idle | 1 and 2 mA |
+| psrr | psrr_10k | 1 mA |
 
-The other rows (function_tt, function_all, undershoot, psrr_10k, cout_mim, the model, sequencer and flow rows,
-ready_time, ready_undershoot, wake_offset_time, wake_offset_overshoot, handover_offsets, ea_swing, entry_low and
-entry_high) are not run at the crossing corners. The amplifier and the divider are simulated from their extracted
+The other rows of the sign-off (function_tt, function_all, undershoot, cout_mim, the model, sequencer and flow
+rows, ready_time, ready_undershoot, the rows with offsets at 3 sigma, ea_swing, entry_low, entry_high, the
+release and no-load rows and over_offset) are not run by the sweep. The amplifier and the divider are simulated from their extracted
 layouts, as in CI.
 
 The script runs each bench at each corner with `signoff sim` and keeps every run's log, values and exit status under
 build/crossings/. It then counts the figures that each bench owes at each corner (one per load, two for a 3 sigma
 row) and fails, naming the bench, corner and row, when a figure is missing or garbled or a run ended with a status
-other than 0. The sweep is not part of CI, but its two tightest corners are (see below).
+other than 0. The sweep is not part of CI, but three of its corners are (see below).
 
 ## Figures
 
@@ -70,28 +72,44 @@ the sweep says nothing of the present circuit until it is run again.
 
 ## In CI
 
-signoff/annexrail_crossings.toml runs those two corners in CI. It includes the same cells and benches as the
-sign-off configuration, from a common file, and the two corners from a second common file that
-crossings/annexrail_crossings.toml includes too. It does not include the locked limits, whose corners would add to
-its own, so it states its rows itself with the limits of the sign-off rows of the same names. It has the rows of
-the wake and loop benches that were mended here, and one more on the loop at light load:
+signoff/annexrail_crossings.toml runs three corners in CI: ss_cold_hv and ss_hot_lv, which have the least loop
+and hand-over margin, and ff_hot_lv, where the overshoot detector's first stage has the least headroom. It
+includes the same cells and benches as the sign-off configuration, from a common file, and the three corners
+from a second common file that crossings/annexrail_crossings.toml includes too. Every crossing corner returns the
+bias generator's 10 Mohm and 1 pF to VIN, where the sign-off corners return them to ground, so the two sides are
+both run. The configuration does not include the locked limits, whose corners would add to its own, so it states
+its rows itself with the limits of the sign-off rows of the same names. It has the rows of the wake and loop
+benches that were mended here, one more on the loop at light load, supply rejection, and the rail and the supply
+current at a constant load, at each corner and over 30 mismatch samples at ff_hot_lv:
 
 <!-- typed out by doc/results.py from the sign-off run: results-crossings -->
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| wake_time, wake from retention, 0 and 20 uA | at most 1 us | 0.631 us | ss_hot_lv, 0 uA | extracted | met |
-| wake_overshoot, highest VOUT in the wake | at most 1.26 V | 1.2079 V | ss_cold_hv, 20 uA | extracted | met |
-| handover, last thin stop before THIN_EN falls | at least 100 ns | 261 ns | ss_hot_lv, 0 uA | extracted | met |
-| light_load_high, highest VOUT 0.5 to 5 us after READY | 1.176 to 1.224 V | 1.2030 to 1.2044 V | ss_hot_lv, 0 uA | extracted | met |
+| wake_time, wake from retention, 0 and 20 uA | at most 1 us | 0.621 us | ss_hot_lv, 0 uA | extracted | met |
+| wake_overshoot, highest VOUT in the wake | at most 1.26 V | 1.2167 V | ff_hot_lv, 20 uA | extracted | met |
+| handover, last thin stop before THIN_EN falls | at least 100 ns | 272 ns | ss_hot_lv, 0 uA | extracted | met |
+| light_load_high, highest VOUT 0.5 to 5 us after READY | 1.176 to 1.224 V | 1.2030 to 1.2107 V | ff_hot_lv, 0 uA | extracted | met |
 | light_load_low, lowest VOUT in the same window | 1.176 to 1.224 V | 1.1929 to 1.1999 V | ss_cold_hv, 20 uA | extracted | met |
-| phase_margin, loop at 0.1 and 2 mA | at least 45 deg | 47.1 deg | ss_cold_hv, 2 mA | extracted | met |
-| phase_margin_light, loop at 0 and 20 uA | at least 45 deg | 42.3 deg | ss_hot_lv, 0 uA | extracted | missed, pending |
+| phase_margin, loop at 0.1 and 2 mA | at least 45 deg | 47.7 deg | ss_cold_hv, 2 mA | extracted | met |
+| phase_margin_light, loop at 0 and 20 uA | at least 45 deg | 42.1 deg | ss_hot_lv, 0 uA | extracted | missed, pending |
+| psrr_10k, supply rejection at 10 kHz and 1 mA | at least 40 dB | 42.0 dB | ss_hot_lv | extracted | met |
+| steady_low, lowest VOUT over the last 20 us at a constant 1 and 2 mA | 1.176 to 1.224 V | 1.1985 to 1.1990 V | ff_hot_lv, 1 mA | extracted | met |
+| steady_high, highest VOUT in the same window | 1.176 to 1.224 V | 1.1985 to 1.1990 V | ff_hot_lv, 1 mA | extracted | met |
+| steady_idle, input less load in the same window | at most 110 uA | 71.3 uA | ff_hot_lv, 2 mA | extracted | met |
+| steady_mismatch_low, lowest VOUT at a constant 1 mA, every one of 30 samples | 1.176 to 1.224 V | 1.1926 to 1.2056 V | ff_hot_lv, 1 mA, sample 25 | extracted | met |
+| steady_mismatch_high, highest VOUT in the same runs | 1.176 to 1.224 V | 1.1926 to 1.2056 V | ff_hot_lv, 1 mA, sample 25 | extracted | met |
+| steady_mismatch_idle, input less load in the same runs | at most 110 uA | 66.1 uA | ff_hot_lv, 1 mA, sample 26 | extracted | met |
 <!-- end of results-crossings -->
 
-The table is typed out by doc/results.py from the CI run of the commit that holds it: the worst figure over both
-corners and the loads, with the amplifier and the divider extracted and the wake time under the stay-above rule.
-The light-load margin is lowest with no load at ss_hot_lv, and the row stands in signoff/pending with its figure
-until the loop is mended.
+The table is typed out by doc/results.py from the CI run of the commit that holds it: the worst figure over the
+three corners and the loads, with the amplifier and the divider extracted and the wake time under the
+stay-above rule. The light-load margin is lowest with no load at ss_hot_lv, and it is missed at ff_hot_lv too
+(44.3 degrees); the row stands in signoff/pending with its figure until the loop is mended.
+
+The dc_steady and psrr benches were also run alone at all six crossing corners (`BENCHES="dc_steady psrr"
+crossings/run.sh`, 12 runs, every figure present) on the detector as it now stands: VOUT stayed flat at 1.1985 to
+1.1991 V over the last 20 us at 1 and 2 mA, the supply current less the load read 48.8 to 80.5 uA, and the supply
+rejection 41.96 to 47.24 dB. The rest of the sweep was not run again.
 
 ## Cases that were mended
 

@@ -21,7 +21,11 @@ Quiescent current at 0.1 mA fell from 74.7 uA to about 43 uA (iq bench, tt), bec
 a third of its old bias.
 
 The crossing corner ss_hot_lv (ss, 1.62 V, 85 C, res and cap high) still reads about 42 degrees with no load in
-the CI configuration of the crossing corners, against 40.2 degrees before this work, and stays open. At
+the CI configuration of the crossing corners, against 40.2 degrees before this work, and stays open. So does
+ff_hot_lv (ff, 1.62 V, 85 C, res and cap low) at 44.3 degrees with no load and 50.4 degrees at 20 uA. That corner
+came into CI with the overshoot detector's repair: with the old detector half on there, the boost had raised the
+amplifier's bias, and the bench read 53.7 degrees with the bias generator's impedance returned to ground and
+34.0 degrees with it returned to VIN. At
 ss_cold_hv the 2 mA margin fell to 43.5 degrees with a 1/800 sense replica; the 1/1000 replica brings it back
 to 47 degrees, at the cost of about a degree at tt with no load.
 

@@ -5,20 +5,25 @@ following the pass current the tail shrinks as G rises. A release from 2 mA to 0
 ff_hot (release bench, amplifier and divider extracted), against 1.266 V before the bias change and the 1.26 V
 bar.
 
-A comparator in annexrail_pass watches FBO, a new divider tap one unit below FB, against VREF. It trips at
-1.228 V, above the 24 mV window, and its output OVER turns on the amplifier's boost in annexrail_bias, the same
-path that PREP uses. The amplifier then slews G at some 10 V/us, and the boost fades over about 3 us. The pair is
-60/3 um lvt for an offset sigma of 1.26 mV at tt (over_offset bench, 30 samples), the loads are 2/20 um so that
-they add little, and the tail carries 4 uA, which puts the detector's delay near 100 ns. With the bias mirror and
-the second stage the detector draws about 8 uA, on with EA_EN.
+A comparator in annexrail_pass watches FBO, a new divider tap one unit below FB, against VREF. It trips at 1.228 V,
+above the 24 mV window, and its output OVER turns on the amplifier's boost in annexrail_bias, the same path that
+PREP uses. The amplifier then slews G at some 10 V/us, and the boost fades over about 3 us. The pair is 60/3 um lvt
+on two fingers; the loads are 8/8 um, low enough in VGS that the first stage's output stays 0.32 V or more above
+the second stage's trip in steady regulation at the sign-off corners and at ff, 1.62 V, 85 C; the second stage is a
+0.5/1 um NMOS against 1.6 uA. Its offset reads 1.26 mV sigma at tt (over_offset, 30 samples, in the sign-off run
+with this detector) and -0.57 to -0.74 mV without mismatch at tt, ss_cold, ff_hot and ff_hot_lv. The tail carries
+4.3 uA at tt, and the detector answers a release 48 to 74 ns after FBO crosses its trip (copies of the release
+decks at the three corners). With the bias mirror and the second stage it draws about 7.5 uA at tt, on with EA_EN.
+The note "Overshoot detector half on at ff, 1.62 V, 85 C" gives the fault that set these sizes.
 
 A boost changes no target, so a detector that fires in steady regulation only speeds the amplifier up, as far as
 DC goes. The step of bias when it fires does kick the rail down by 15 to 25 mV, though, and on a part whose
-detector trips below its regulated level the kick releases the detector and the rail rings between about 1.20
-and 1.23 V. The release_offsets bench shows it at ff_hot with the amplifier at +7.5 mV and the detector at
--4.5 mV, 3 sigma of their rows' bars, where the no-load level is 1.2195 V and the trip about 1.219 V. The
-plan's rule for the trip (above 1.224 V plus the detector's own 3 sigma) would need an offset sigma near
-0.6 mV at the pair, or a tap between units, and neither was reached here.
+detector trips below its regulated level the kick releases the detector and the rail cycles just under the trip.
+The release_offsets bench shows it at ff_hot with no load, the amplifier at +7.5 mV and the detector at -4.5 mV,
+3 sigma of their rows' bars: over the last 2 us the rail sits at 1.215 to 1.217 V, against a trip near 1.218 V,
+and the supply draws 185.6 uA less the load (idle_after_offsets, in signoff/pending). The plan's rule for the
+trip (above 1.224 V plus the detector's own 3 sigma) would need an offset sigma near 0.6 mV at the pair, or a tap
+between units, and neither was reached here.
 
 ## Failures on the way
 
