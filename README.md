@@ -189,9 +189,9 @@ make test    # sequencer build and lint, the drawn cells, every sign-off configu
 `.ci/run` installs the Debian and Python packages that these use and then calls `make test`, which runs every
 configuration under signoff/, then `make logs` (benches/scan_logs.py fails on "can't parse" or "singular matrix" in
 any log of those runs, which signoff lets pass) and `make results` (the committed tables against the runs), and
-last the unit tests. `make signoff` took 14.5 minutes of wall time on 8 cores in the run that typed out the
-tables, 12.1 of them for the regulator's rows, and a whole `.ci/run` on a clean clone took 14.4 minutes; the swing bench, which took 25 minutes before it fed IA from a
-fixed current, now takes about 10 s a corner. A single bench at one
+last the unit tests. A whole `.ci/run` on a clean clone took 16.1 minutes of wall time on 8 cores, 13.3 of them
+for the regulator's rows and 1.1 for its planted faults; the swing bench, which took 25 minutes before it fed IA
+from a fixed current, now takes about 10 s a corner. A single bench at one
 corner runs with `signoff sim signoff/annexrail.toml BENCH --corner tt` once `make rtl layout` has built the
 sequencer and the drawn cells. `make layout` draws annexrail_ea and annexrail_div from their Magic scripts into
 build/layout/, and `make plots` renders the PNGs under doc/ from them and from bench runs. `make crossings` runs the longer sweep of the crossing corners
