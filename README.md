@@ -69,6 +69,9 @@ release and of the light-load work (the design review):
 <!-- typed out by doc/results.py from the sign-off run: results-project -->
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
+| steady_low, lowest VOUT over the last 20 us at a constant 1 and 2 mA | 1.176 to 1.224 V | 1.1986 to 1.1989 V | ff_hot, 1 mA | extracted | met |
+| steady_high, highest VOUT in the same window | 1.176 to 1.224 V | 1.1986 to 1.1989 V | ff_hot, 1 mA | extracted | met |
+| steady_idle, input less load in the same window | at most 110 uA | 77.1 uA | ff_hot, 2 mA | extracted | met |
 | ready_time, READY after the SLEEP edge, clock of 100 and 102 ns | at most 1 us | 0.918 us | ss_cold, 102 ns clock, 0 uA | extracted | met |
 | ready_undershoot, load ramped to 2 mA from READY | at most 150 mV | 47.3 mV | tt, 100 ns clock, 0 uA | extracted | met |
 | thin_offset, stop comparator offset sigma (tt) | at most 1.5 mV | 1.70 mV | tt, sigma of 30 samples | schematic | missed, pending |
@@ -90,9 +93,6 @@ release and of the light-load work (the design review):
 | vout_noload_high, highest VOUT with no load, 3 sigma of 30 samples | 1.176 to 1.224 V | 1.1867 to 1.2147 V | ff_hot, 3 sigma of 30 samples | extracted | met |
 | vout_noload_drift, no-load drift over the last 5 us, every sample | at most 0.1 mV | 0.013 mV | tt, sample 6 | extracted | met |
 | idle_after_noload, input less load at the end of the no-load run, every sample | at most 110 uA | 52.0 uA | ff_hot, sample 12 | extracted | met |
-| steady_low, lowest VOUT over the last 20 us at a constant 1 and 2 mA | 1.176 to 1.224 V | 1.1986 to 1.1989 V | ff_hot, 1 mA | extracted | met |
-| steady_high, highest VOUT in the same window | 1.176 to 1.224 V | 1.1986 to 1.1989 V | ff_hot, 1 mA | extracted | met |
-| steady_idle, input less load in the same window | at most 110 uA | 77.1 uA | ff_hot, 2 mA | extracted | met |
 | over_offset, overshoot detector offset sigma (tt) | at most 1.5 mV | 1.26 mV | tt, sigma of 30 samples | schematic | met |
 | release_mismatch, release to 0, 3 sigma of 30 samples (tt) | at most 1.26 V | 1.2406 V | tt, to 0 uA, 3 sigma of 30 samples | extracted | met |
 | release_offsets, release peak, amplifier and detector offsets at 3 sigma of their bars | at most 1.26 V | 1.2553 V | tt, to 0 uA, amplifier -7.5 mV, detector +4.5 mV | extracted | met |
@@ -128,6 +128,9 @@ the sign-off corners to ground:
 <!-- typed out by doc/results.py from the sign-off run: results-crossings -->
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
+| steady_low, lowest VOUT over the last 20 us at a constant 1 and 2 mA | 1.176 to 1.224 V | 1.1985 to 1.1990 V | ff_hot_lv, 1 mA | extracted | met |
+| steady_high, highest VOUT in the same window | 1.176 to 1.224 V | 1.1985 to 1.1990 V | ff_hot_lv, 1 mA | extracted | met |
+| steady_idle, input less load in the same window | at most 110 uA | 71.3 uA | ff_hot_lv, 2 mA | extracted | met |
 | wake_time, wake from retention, 0 and 20 uA | at most 1 us | 0.621 us | ss_hot_lv, 0 uA | extracted | met |
 | wake_overshoot, highest VOUT in the wake | at most 1.26 V | 1.2167 V | ff_hot_lv, 20 uA | extracted | met |
 | handover, last thin stop before THIN_EN falls | at least 100 ns | 272 ns | ss_hot_lv, 0 uA | extracted | met |
@@ -136,9 +139,6 @@ the sign-off corners to ground:
 | phase_margin, loop at 0.1 and 2 mA | at least 45 deg | 47.7 deg | ss_cold_hv, 2 mA | extracted | met |
 | phase_margin_light, loop at 0 and 20 uA | at least 45 deg | 42.1 deg | ss_hot_lv, 0 uA | extracted | missed, pending |
 | psrr_10k, supply rejection at 10 kHz and 1 mA | at least 40 dB | 42.0 dB | ss_hot_lv | extracted | met |
-| steady_low, lowest VOUT over the last 20 us at a constant 1 and 2 mA | 1.176 to 1.224 V | 1.1985 to 1.1990 V | ff_hot_lv, 1 mA | extracted | met |
-| steady_high, highest VOUT in the same window | 1.176 to 1.224 V | 1.1985 to 1.1990 V | ff_hot_lv, 1 mA | extracted | met |
-| steady_idle, input less load in the same window | at most 110 uA | 71.3 uA | ff_hot_lv, 2 mA | extracted | met |
 | steady_mismatch_low, lowest VOUT at a constant 1 mA, every one of 30 samples | 1.176 to 1.224 V | 1.1926 to 1.2056 V | ff_hot_lv, 1 mA, sample 25 | extracted | met |
 | steady_mismatch_high, highest VOUT in the same runs | 1.176 to 1.224 V | 1.1926 to 1.2056 V | ff_hot_lv, 1 mA, sample 25 | extracted | met |
 | steady_mismatch_idle, input less load in the same runs | at most 110 uA | 66.1 uA | ff_hot_lv, 1 mA, sample 26 | extracted | met |
