@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/annexrail.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists sim test unit signoff logs results crossings flow plots clean
+.PHONY: all netlists sim test unit signoff logs results crossings powerup flow plots clean
 
 all: rtl netlists
 
@@ -27,6 +27,18 @@ sim: rtl layout
 # crossing corners, outside CI; the figures go into doc/notes/crossings.md
 crossings: rtl layout
 	crossings/run.sh
+
+# power-up timing of the datasheet, outside CI: the first wake 20 to 200 us after VIN reaches 1.62 V on a
+# 1 us ramp, and 100 us after it on a 50 us ramp, each with a standby entry 10 us later, at the three corners,
+# into build/powerup
+POWERUP_FAST := --at twake_after=20u,50u,100u,200u --at iload=0,2e-5
+POWERUP_SLOW := --at tramp=50u --at iload=0,2e-5
+
+powerup: rtl layout
+	@for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) powerup --corner $$corner -j $(JOBS) $(POWERUP_FAST) --out build/powerup/$$corner || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) powerup --corner $$corner -j $(JOBS) $(POWERUP_SLOW) --out build/powerup/slow_$$corner || exit 1; \
+	done
 
 # sequencer through the stock ORFS flow on sky130hd, into build/flow
 flow:

@@ -3,33 +3,34 @@
 .include include/environment.spice
 .include include/sequencer.spice
 .param vdd=1.8
+.param iload=20u
+.param ifull=1m
+.param tramp=1u
+.param twake_after=100u
 
-* supply ramps up in 5 us
-VSUP SUP 0 pwl(0 0 5u {vdd})
+* supply ramps up in {tramp}, the fastest ramp of the power-up timing
+VSUP SUP 0 pwl(0 0 {tramp} {vdd})
 RSUP SUP SUPL 1
 LSUP SUPL VIN 2n
 
-* 10 MHz clock with 2 ns edges; reset until 6 us, SLEEP falls at 12 us
-VCLK CLK 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
-VRST RST_N 0 pwl(0 0 6u 0 6.002u {vdd})
-VSLEEP SLEEP 0 pwl(0 {vdd} 12.03u {vdd} 12.032u 0)
-
-* WAKE_CYCLES = 6
-VWC3 WC3 0 0
-VWC2 WC2 0 {vdd}
-VWC1 WC1 0 {vdd}
-VWC0 WC0 0 0
-
-XCTRL CLK RST_N SLEEP WC3 WC2 WC1 WC0 VIN 0 EA_EN PASS_EN PRESET THIN_EN READY annexrail_ctrl
+* WAKE_CYCLES = 6. SLEEP falls 3 ns after the first clock edge that comes {twake_after} after VIN
+* reaches 1.62 V, the datasheet's shortest wait before the first wake.
+.param wc3=0 wc2=1 wc1=1 wc0=0
+.include include/wake_drive.spice
+.param tsupply={tramp*1.62/vdd}
+.param tsleep={ceil((tsupply+twake_after)/clock_period)*clock_period+3n}
+.param tactive={tsleep+6u}
+.param tstop={tactive+10u}
 XDUT VIN 0 VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN annexrail
 
-* SRAM load: 10 uA in standby, 1 mA once READY has risen
-ILOAD VOUT 0 pwl(0 10u 14u 10u 15u 1m)
+* SRAM load: {iload} in standby and through the wake, then a 1 us ramp to {ifull} from 6 us after SLEEP
+BLOAD VOUT 0 I='iload + (ifull-iload)*min(max((time-tactive)*1e6, 0), 1)'
 CLOAD VOUT 0 200p
 
-.save v(vout) v(ready)
-.tran 2n 24u
-.meas tran tready when v(ready)='vdd/2' rise=1
-.meas tran vout avg v(vout) from=22u to=24u
+.save v(vout) v(ready) v(lowafter) i(vsup)
+.tran 2n {tstop}
+.include include/wake_measures.spice
+.param twake_end={tactive}
+.meas tran vout avg v(vout) from={tstop-2u} to={tstop}
 .meas tran vout_err_mv param='abs(vout-1.2)*1000'
 .end

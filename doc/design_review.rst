@@ -436,3 +436,9 @@ last column that the circuit work adds are marked as such; until then the case s
      - binding rows missed
      - W/L-1 loads, a matched second stage, a wider tail.
      - ff_hot_lv in CI crossings; psrr_10k, dc_steady rows
+   * - H2
+     - Soon after power-up, with the rail still far below the retention window, a first wake overshot 1.26 V
+       and an entry soon after it fell below 0.8 V.
+     - power-up timing missing
+     - A stated wait, which func keeps.
+     - powerup_wake_time, powerup_overshoot, powerup_inrush

@@ -82,13 +82,16 @@ LABELS = {
     "steady_mismatch_low": "lowest VOUT at a constant 1 mA, every one of 30 samples",
     "steady_mismatch_high": "highest VOUT in the same runs",
     "steady_mismatch_idle": "input less load in the same runs",
+    "powerup_wake_time": "first wake, 100 us after VIN reaches 1.62 V",
+    "powerup_overshoot": "highest VOUT in the first wake",
+    "powerup_inrush": "peak input current in the first wake",
 }
 
 # Datasheet lines: parameter, conditions, rows (of the main run, or CELL:ROW of a cell's own run), and the
 # columns filled: min and max over every corner and case, typ from tt.
 ELECTRICAL = [
     ("Output voltage", "1 mA, 30 mismatch samples, mean -3 and +3 sigma", ["vout_1ma"], "min max"),
-    ("Output error, whole circuit", "after power-up, retention, wake-up and 1 mA", ["function_all"], "typ max"),
+    ("Output error, whole circuit", "after power-up, the first wake-up and 1 mA", ["function_all"], "typ max"),
     ("Amplifier offset, sigma", "30 mismatch samples", ["ea_offset"], "typ"),
     ("Amplifier gain at 1 kHz", "amplifier alone, 8 pF on its output", ["annexrail_ea:ea_gain"], "min typ max"),
     ("Divider ratio FB/VOUT", "30 mismatch samples, mean -3 and +3 sigma", ["annexrail_div:div_ratio"], "min max"),
@@ -112,6 +115,9 @@ ELECTRICAL = [
     ("Wake-up input current peak", "0 and 20 uA", ["wake_inrush"], "min max"),
     ("Wake-up time with offsets", "amplifier +-7.5 mV, stop comparator +-4.5 mV", ["wake_offset_time"], "min max"),
     ("Wake-up peak with offsets", "the same runs", ["wake_offset_overshoot"], "min max"),
+    ("First wake-up after power-up", "SLEEP 100 us after VIN reaches 1.62 V, 1 us ramp, 20 uA, time to 1.164 V",
+     ["powerup_wake_time"], "min max"),
+    ("First wake-up peak", "the same runs", ["powerup_overshoot"], "min max"),
     ("READY after the SLEEP edge", "WAKE_CYCLES 6, clock 100 and 102 ns", ["ready_time"], "min max"),
     ("Rail fall at READY", "load ramped to 2 mA in 1 us from READY", ["ready_undershoot"], "min max"),
     ("Light-load rail after READY", "0.5 to 5 us after READY, 0 and 20 uA", ["light_load_low", "light_load_high"],

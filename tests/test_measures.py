@@ -81,6 +81,20 @@ def test_wake_rail_that_sags_just_below_the_level_fails(tmp_path):
     assert figures["t_wake_us"] == 1000
 
 
+def test_wake_window_ends_before_a_later_sag(tmp_path):
+    figures, _ = run("wake_measures.sp", tmp_path, {"vsag_first": 1.14, "vsag_second": 1.15, "twake_end": "3.6u"})
+    assert figures["t_wake_us"] == pytest.approx(0.52, abs=0.002)
+    assert 1.164 <= figures["vout_low_after"] < 1.1645
+
+
+@pytest.mark.parametrize("vpeak_first, vpeak_second, expected", [(1.25, 1.23, 1.25), (1.23, 1.25, 1.23)])
+def test_wake_window_leaves_out_a_later_peak(tmp_path, vpeak_first, vpeak_second, expected):
+    levels = {"vpeak_first": vpeak_first, "vpeak_second": vpeak_second, "twake_end": "2.3u"}
+    figures, _ = run("wake_measures.sp", tmp_path, levels)
+    assert figures["vout_peak"] == pytest.approx(expected, abs=1e-4)
+    assert figures["t_wake_us"] == pytest.approx(0.52, abs=0.002)
+
+
 def test_wake_without_crossing_fails(tmp_path):
     levels = {"vfirst": 1.10, "vdip": 1.09, "vsettled": 1.15, "vpeak_first": 1.16, "vpeak_second": 1.155,
               "vsag_first": 1.15, "vsag_second": 1.15}

@@ -18,4 +18,6 @@ ISUP SUP 0 pwl(0 1m 0.4u 1m 0.5u 4m 0.6u 1m 1.3u 1m 1.4u 3m 1.5u 1m 2.9u 1m 3u -
 
 .tran 1n {tstop}
 .include ../../benches/include/wake_measures.spice
+* end of the judged window, which a bench sets after the include as this case does
+.param twake_end=5u
 .end

@@ -102,6 +102,9 @@ release and of the light-load work (the design review):
 | idle_after_offsets, the same with amplifier and detector offsets | at most 110 uA | 186 uA | ff_hot, to 0 uA, amplifier +7.5 mV, detector -4.5 mV | extracted | missed, pending |
 | light_load_offsets_high, highest VOUT after READY with the wake offsets | 1.176 to 1.224 V | 1.1862 to 1.2294 V | ff_hot, 0 uA, amplifier +7.5 mV, stop -4.5 mV | extracted | missed, pending |
 | light_load_offsets_low, lowest VOUT in the same runs | 1.176 to 1.224 V | 1.1776 to 1.2154 V | ss_cold, 0 uA, amplifier -7.5 mV, stop +4.5 mV | extracted | met |
+| powerup_wake_time, first wake, 100 us after VIN reaches 1.62 V | at most 1 us | 0.686 us | ss_cold | extracted | met |
+| powerup_overshoot, highest VOUT in the first wake | at most 1.26 V | 1.2171 V | ff_hot | extracted | met |
+| powerup_inrush, peak input current in the first wake | at most 15 mA | 2.09 mA | ff_hot | extracted | met |
 <!-- end of results-project -->
 
 The real-number model, the sequencer's own benches and its flow:
@@ -195,7 +198,9 @@ from a fixed current, now takes about 10 s a corner. A single bench at one
 corner runs with `signoff sim signoff/annexrail.toml BENCH --corner tt` once `make rtl layout` has built the
 sequencer and the drawn cells. `make layout` draws annexrail_ea and annexrail_div from their Magic scripts into
 build/layout/, and `make plots` renders the PNGs under doc/ from them and from bench runs. `make crossings` runs the longer sweep of the crossing corners
-(see the crossings note), which is not part of CI and fails when any run crashes or leaves a figure out. `make flow` takes the sequencer through the
+(see the crossings note), which is not part of CI and fails when any run crashes or leaves a figure out. `make powerup`
+runs the power-up sweep of the datasheet's wake-up timing section into build/powerup/, outside CI, in about half an
+hour on 8 cores. `make flow` takes the sequencer through the
 stock OpenROAD flow installed at `$FLOW_HOME` into build/flow/, in about a minute.
 
 ## Operation
@@ -210,6 +215,22 @@ the safe state, so a sequencer in reset leaves the pass gate at VIN and the rail
 | WAKE | 1 | 1 | 1 | 1 | 0 | thin segment charges to 1.173 V, amplifier takes over |
 | ACTIVE | 1 | 1 | 0 | 0 | 1 | regulated at 1.200 V, the active load may run |
 | DRAIN | 1 | 1 | 0 | 0 | 0 | still regulated, the load must stop |
+
+### Power-up
+
+After a 1 us supply ramp the retention clamp takes 32 to 129 us to bring the rail up from 0 V into its window, so
+the first wake and the first standby entry have to wait:
+
+- SLEEP stays high, or rst_n low, until 100 us after VIN has reached 1.62 V. A first wake sooner than that starts
+  from a rail still well below the retention window and overshoots above 1.26 V.
+- The first SLEEP rise from ACTIVE comes at least 110 us after VIN has reached 1.62 V. An entry sooner than that
+  can take the rail below 0.8 V.
+- With SLEEP held high, the clamp holds the rail inside 0.8 to 1.0 V from 130 us after VIN has reached 1.62 V.
+
+A wake at 100 us meets the wake-up rows even where the rail has not reached the window yet. These times hold for a
+supply that ramps up from 0 V in 1 us, the fastest ramp that they cover, and a 50 us ramp was run as well (no
+slower one). The datasheet's wake-up timing section gives the runs (`make powerup`), and the func bench keeps the wait, so the
+powerup_wake_time, powerup_overshoot and powerup_inrush rows judge its first wake at every corner.
 
 ### Wake-up
 
@@ -317,7 +338,7 @@ annexrail_ea and annexrail_div are also drawn, by the Magic scripts in layout/, 
 simulates their extracted netlists (capacitance only).
 The benches are plain ngspice decks under benches/. Their conventions: VIN through 1 ohm and 2 nH, VREF through
 1 kohm, a 10 uA IBIAS with 10 Mohm and 1 pF (to ground, or to VIN at the crossing corners), the SRAM load as a current sink in parallel with 200 pF, and a 10 MHz
-clock with 2 ns edges. The whole-circuit benches (func, wake, wake_ready, wake_offsets, standby_entry) run the sequencer in d_cosim, and its outputs reach the
+clock with 2 ns edges. The whole-circuit benches (func, powerup, wake, wake_ready, wake_offsets, standby_entry) run the sequencer in d_cosim, and its outputs reach the
 regulator through dac bridges and sky130_fd_sc_hd__buf_2 buffers supplied from VIN.
 
 ## Repository

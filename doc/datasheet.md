@@ -44,8 +44,8 @@ The sequencer (module annexrail_seq, clocked at 10 MHz):
 | Pin | Direction | Description |
 |---|---|---|
 | clk | input | 10 MHz clock |
-| rst_n | input | asynchronous reset, active low; all outputs low |
-| sleep | input | asynchronous; high requests standby, low requests ACTIVE |
+| rst_n | input | asynchronous reset, active low; all outputs low. Released with sleep low, it starts the first wake, which must come at least 100 us after VIN has reached 1.62 V (see Wake-up timing) |
+| sleep | input | asynchronous; high requests standby, low requests ACTIVE. After power-up it must stay high, or rst_n low, until 100 us after VIN has reached 1.62 V, and the first rise from ACTIVE must come at least 110 us after it (see Wake-up timing and Standby entry) |
 | wake_cycles[3:0] | input | wake length in clock cycles, read at the start of WAKE; values below 6 give 6 |
 | ea_en, pass_en, preset, thin_en | output | regulator controls |
 | ready | output | high in ACTIVE; the SRAM may draw its active current only while ready is high |
@@ -78,6 +78,30 @@ The rail reaches 1.164 V and stays there, and peaks, within the wake-up time and
 THIN_EN lasts max(WAKE_CYCLES, 6) cycles after one cycle of PREP, and the model's rail is at least 1.164 V at READY
 and never above 1.26 V (seq bench, 0 failed checks, and 0 unknown outputs in the reset test).
 
+After a 1 us supply ramp the retention clamp takes 32 to 129 us to bring the rail from 0 V into its window. The
+first wake must come at least 100 us after VIN has reached 1.62 V, and until then SLEEP stays high or rst_n low. A first
+wake sooner than that starts from a rail still well below the window and overshoots above 1.26 V. With the wait, the
+first wake meets the wake-up rows at every corner ("First wake-up after power-up" and "First wake-up peak" in the
+electrical table, from the func bench at 20 uA). The wait holds for a supply that ramps up from 0 V in 1 us, the
+fastest ramp that it covers, and a 50 us ramp was run as well. Slower ramps were not run. The table below comes from
+the powerup bench (`make powerup`, extracted). It lets SLEEP fall at the time given, ramps the load to 2 mA in 1 us
+from 6 us later, and raises SLEEP 10 us after its fall, with the load ramped back over the drain. All times count
+from VIN reaching 1.62 V.
+
+| Case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 us ramp, highest VOUT in the wake at 20, 50, 100 and 200 us, 0 uA | 1.267, 1.210, 1.213, 1.213 V | 1.279, 1.274, 1.203, 1.204 V | 1.282, 1.220, 1.220, 1.220 V |
+| the same, 20 uA | 1.313, 1.208, 1.216, 1.217 V | 1.308, 1.304, 1.206, 1.207 V | 1.317, 1.231, 1.217, 1.218 V |
+| VOUT when SLEEP falls, 20 uA | 0.326, 0.690, 0.794, 0.898 V | 0.198, 0.211, 0.752, 0.911 V | 0.642, 0.782, 0.865, 0.880 V |
+| lowest VOUT after the standby entry 10 us later, 20 uA | 0.863, 0.920, 0.916, 0.914 V | 0.151, 0.958, 0.956, 0.952 V | 0.884, 0.887, 0.884, 0.884 V |
+| wake-up time with the wake at 100 and 200 us, 0 and 20 uA, longest | 0.630 us | 0.733 us | 0.527 us |
+| SLEEP held high, time until the rail stays inside 0.8 to 1.0 V, 0 and 20 uA | 56.7 and 101.8 us | 99.1 and 128.9 us | 31.6 and 56.5 us |
+| 50 us ramp, wake at 100 us, highest VOUT in the wake, 0 and 20 uA | 1.213 and 1.218 V | 1.204 and 1.207 V | 1.220 and 1.217 V |
+| the same runs, lowest VOUT after the standby entry, 20 uA | 0.914 V | 0.954 V | 0.884 V |
+
+A wake at 100 us meets its rows even where the rail has not reached the window yet (0.752 V at ss_cold with 20 uA).
+With no standby load, the lowest VOUT after the entry is at least 0.963 V in every run.
+
 ### Standby entry
 
 The clamp carries at most 20 uA, so the SRAM has to stop drawing before the pass device turns off.
@@ -85,6 +109,12 @@ The clamp carries at most 20 uA, so the SRAM has to stop drawing before the pass
 1. SLEEP rises. On the second rising clock edge the sequencer enters DRAIN and READY falls.
 2. The SRAM brings its draw down to the standby level within the drain, 10 cycles (1 us at 10 MHz).
 3. PASS_EN, PRESET and THIN_EN fall together, and EA_EN one cycle later.
+
+The first standby entry after power-up, the first SLEEP rise from ACTIVE, must come at least 110 us after VIN has
+reached 1.62 V, as a first wake at 100 us with SLEEP rising 10 us later does in the power-up table of the wake-up
+timing section. An entry sooner than that can take the rail below 0.8 V. With the wake at 20 us and SLEEP rising at
+30 us, the rail fell to 0.151 V at ss_cold with 20 uA. With SLEEP held high from power-up, the clamp holds the rail
+inside its window from 130 us after VIN has reached 1.62 V.
 
 A SLEEP fall that reaches the state register during the drain returns to ACTIVE with no wake-up. From 2 mA with the
 load ramped over the drain to 20 uA or to nothing, the rail stays inside the range that the electrical table gives
@@ -100,7 +130,7 @@ commit 9c260c1, extracted).
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Output voltage | 1 mA, 30 mismatch samples, mean -3 and +3 sigma | 1.1874 |  | 1.2104 | V | extracted (dc_1ma) |
-| Output error, whole circuit | after power-up, retention, wake-up and 1 mA |  | 1.12 | 1.39 | mV | extracted (func) |
+| Output error, whole circuit | after power-up, the first wake-up and 1 mA |  | 1.12 | 1.39 | mV | extracted (func) |
 | Amplifier offset, sigma | 30 mismatch samples |  | 1.78 |  | mV | extracted (dc_1ma) |
 | Amplifier gain at 1 kHz | amplifier alone, 8 pF on its output | 62.9 | 64.0 | 64.1 | dB | cell (ea_gain) |
 | Divider ratio FB/VOUT | 30 mismatch samples, mean -3 and +3 sigma | 0.49952 |  | 0.50095 |  | cell (div_ratio) |
@@ -122,6 +152,8 @@ commit 9c260c1, extracted).
 | Wake-up input current peak | 0 and 20 uA | 1.15 |  | 2.08 | mA | extracted (wake) |
 | Wake-up time with offsets | amplifier +-7.5 mV, stop comparator +-4.5 mV | 0.357 |  | 0.738 | us | extracted (wake_offsets) |
 | Wake-up peak with offsets | the same runs | 1.1905 |  | 1.2422 | V | extracted (wake_offsets) |
+| First wake-up after power-up | SLEEP 100 us after VIN reaches 1.62 V, 1 us ramp, 20 uA, time to 1.164 V | 0.518 |  | 0.686 | us | extracted (func) |
+| First wake-up peak | the same runs | 1.2063 |  | 1.2171 | V | extracted (func) |
 | READY after the SLEEP edge | WAKE_CYCLES 6, clock 100 and 102 ns | 0.899 |  | 0.918 | us | extracted (wake_ready) |
 | Rail fall at READY | load ramped to 2 mA in 1 us from READY | 27.4 |  | 47.3 | mV | extracted (wake_ready) |
 | Light-load rail after READY | 0.5 to 5 us after READY, 0 and 20 uA | 1.1989 |  | 1.2102 | V | extracted (wake) |
