@@ -192,7 +192,7 @@ make test    # sequencer build and lint, the drawn cells, every sign-off configu
 `.ci/run` installs the Debian and Python packages that these use and then calls `make test`, which runs every
 configuration under signoff/, then `make logs` (benches/scan_logs.py fails on "can't parse" or "singular matrix" in
 any log of those runs, which signoff lets pass) and `make results` (the committed tables against the runs), and
-last the unit tests. A whole `.ci/run` on a clean clone took 16.1 minutes of wall time on 8 cores, 13.3 of them
+last the unit tests. A whole `.ci/run` on a clean clone of 4e5c642 took 16.1 minutes of wall time on 8 cores, 13.3 of them
 for the regulator's rows and 1.1 for its planted faults; the swing bench, which took 25 minutes before it fed IA
 from a fixed current, now takes about 10 s a corner. A single bench at one
 corner runs with `signoff sim signoff/annexrail.toml BENCH --corner tt` once `make rtl layout` has built the
@@ -228,9 +228,9 @@ the first wake and the first standby entry have to wait:
 - With SLEEP held high, the clamp holds the rail inside 0.8 to 1.0 V from 130 us after VIN has reached 1.62 V.
 
 A wake at 100 us meets the wake-up rows even where the rail has not reached the window yet. These times hold for a
-supply that ramps up from 0 V in 1 us, the fastest ramp that they cover, and a 50 us ramp was run as well (no
-slower one). The datasheet's wake-up timing section gives the runs (`make powerup`), and the func bench keeps the wait, so the
-powerup_wake_time, powerup_overshoot and powerup_inrush rows judge its first wake at every corner.
+supply that ramps up from 0 V in 1 us, the fastest ramp that they cover, and a 50 us ramp was run as well (no slower
+one). The datasheet's wake-up timing section gives the runs (`make powerup`), and the func bench keeps the wait, so
+the powerup_wake_time, powerup_overshoot and powerup_inrush rows judge its first wake at every corner.
 
 ### Wake-up
 

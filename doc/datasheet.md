@@ -78,15 +78,15 @@ The rail reaches 1.164 V and stays there, and peaks, within the wake-up time and
 THIN_EN lasts max(WAKE_CYCLES, 6) cycles after one cycle of PREP, and the model's rail is at least 1.164 V at READY
 and never above 1.26 V (seq bench, 0 failed checks, and 0 unknown outputs in the reset test).
 
-After a 1 us supply ramp the retention clamp takes 32 to 129 us to bring the rail from 0 V into its window. The
-first wake must come at least 100 us after VIN has reached 1.62 V, and until then SLEEP stays high or rst_n low. A first
+After a 1 us supply ramp the retention clamp takes 32 to 129 us to bring the rail from 0 V into its window. The first
+wake must come at least 100 us after VIN has reached 1.62 V, and until then SLEEP stays high or rst_n low. A first
 wake sooner than that starts from a rail still well below the window and overshoots above 1.26 V. With the wait, the
 first wake meets the wake-up rows at every corner ("First wake-up after power-up" and "First wake-up peak" in the
 electrical table, from the func bench at 20 uA). The wait holds for a supply that ramps up from 0 V in 1 us, the
 fastest ramp that it covers, and a 50 us ramp was run as well. Slower ramps were not run. The table below comes from
-the powerup bench (`make powerup`, extracted). It lets SLEEP fall at the time given, ramps the load to 2 mA in 1 us
-from 6 us later, and raises SLEEP 10 us after its fall, with the load ramped back over the drain. All times count
-from VIN reaching 1.62 V.
+the powerup bench (`make powerup` on commit 9b0fb83, extracted). It lets SLEEP fall at the time given, ramps the load
+to 2 mA in 1 us from 6 us later, and raises SLEEP 10 us after its fall, with the load ramped back over the drain. All
+times count from VIN reaching 1.62 V.
 
 | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|
