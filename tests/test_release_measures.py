@@ -12,10 +12,6 @@ def noload(tmp_path, params=None):
     return run_case("dc_noload_measures.sp", tmp_path, params)
 
 
-def broken(tmp_path, deck, replacements):
-    return run_broken(deck, tmp_path, replacements)
-
-
 # load release
 
 def test_release_known_answer(tmp_path):
@@ -89,14 +85,14 @@ def test_release_idle_less_the_load_over_the_last_2us(tmp_path):
 
 
 def test_release_without_rail_fails(tmp_path):
-    figures, output = broken(tmp_path, "release_measures.sp",
-                             [("VRING VOUT BASE", "VRING VOUTX BASE"), ("RVOUT VOUT 0", "RVOUT VOUTX 0")])
+    figures, output = run_broken("release_measures.sp", tmp_path,
+                                 [("VRING VOUT BASE", "VRING VOUTX BASE"), ("RVOUT VOUT 0", "RVOUT VOUTX 0")])
     for name in ("vrel_peak", "vrel_low", "vrel_high", "t_settle_us", "idle_ua"):
         assert name not in figures
 
 
 def test_release_without_supply_current_fails(tmp_path):
-    figures, output = broken(tmp_path, "release_measures.sp", [("VSUP SUP 0 1.8\n", ""), ("ISUP SUP 0", "ISUP 0 SUP")])
+    figures, output = run_broken("release_measures.sp", tmp_path, [("VSUP SUP 0 1.8\n", ""), ("ISUP SUP 0", "ISUP 0 SUP")])
     assert "idle_ua" not in figures
     assert "failed" in output
     assert figures["t_settle_us"] == pytest.approx(1.5, abs=0.005)
@@ -149,14 +145,14 @@ def test_noload_idle_over_the_last_2us(tmp_path):
 
 
 def test_noload_without_rail_fails(tmp_path):
-    figures, _ = broken(tmp_path, "dc_noload_measures.sp",
-                        [("VSTEP VOUT RAMP", "VSTEP VOUTX RAMP"), ("RVOUT VOUT 0", "RVOUT VOUTX 0")])
+    figures, _ = run_broken("dc_noload_measures.sp", tmp_path,
+                            [("VSTEP VOUT RAMP", "VSTEP VOUTX RAMP"), ("RVOUT VOUT 0", "RVOUT VOUTX 0")])
     for name in ("vout_low", "vout_high", "drift_mv"):
         assert name not in figures
 
 
 def test_noload_without_supply_current_fails(tmp_path):
-    figures, output = broken(tmp_path, "dc_noload_measures.sp", [("VSUP SUP 0 1.8\n", ""), ("ISUP SUP 0", "ISUP 0 SUP")])
+    figures, output = run_broken("dc_noload_measures.sp", tmp_path, [("VSUP SUP 0 1.8\n", ""), ("ISUP SUP 0", "ISUP 0 SUP")])
     assert "idle_ua" not in figures
     assert "failed" in output
 
