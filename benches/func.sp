@@ -8,18 +8,11 @@
 .param tramp=1u
 .param twake_after=100u
 
-* supply ramps up in {tramp}, the fastest ramp of the power-up timing
-VSUP SUP 0 pwl(0 0 {tramp} {vdd})
-RSUP SUP SUPL 1
-LSUP SUPL VIN 2n
-
-* WAKE_CYCLES = 6. SLEEP falls 3 ns after the first clock edge that comes {twake_after} after VIN
-* reaches 1.62 V, the datasheet's shortest wait before the first wake.
+* WAKE_CYCLES = 6. The supply ramps up in {tramp}, the fastest ramp of the power-up timing, and SLEEP falls
+* {twake_after} after VIN reaches 1.62 V, the datasheet's shortest wait before the first wake.
 .param wc3=0 wc2=1 wc1=1 wc0=0
 .include include/wake_drive.spice
-.param tsupply={tramp*1.62/vdd}
-.param tsleep={ceil((tsupply+twake_after)/clock_period)*clock_period+3n}
-.param tactive={tsleep+6u}
+.include include/powerup_drive.spice
 .param tstop={tactive+10u}
 XDUT VIN 0 VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN annexrail
 

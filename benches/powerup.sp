@@ -9,19 +9,12 @@
 .param twake_after=100u
 .param tentry_after={twake_after+10u}
 
-* supply ramps up in {tramp}
-VSUP SUP 0 pwl(0 0 {tramp} {vdd})
-RSUP SUP SUPL 1
-LSUP SUPL VIN 2n
-.param tsupply={tramp*1.62/vdd}
-
-* WAKE_CYCLES = 6. SLEEP falls 3 ns after the first clock edge {twake_after} after VIN reaches 1.62 V,
-* and rises 3 ns after the first edge {tentry_after} after it.
+* WAKE_CYCLES = 6. The supply ramps up in {tramp}, SLEEP falls {twake_after} after VIN reaches 1.62 V, and it
+* rises 3 ns after the first clock edge {tentry_after} after VIN reaches 1.62 V.
 .param wc3=0 wc2=1 wc1=1 wc0=0
 .include include/wake_drive.spice
-.param tsleep={ceil((tsupply+twake_after)/clock_period)*clock_period+3n}
+.include include/powerup_drive.spice
 .param tentry={ceil((tsupply+tentry_after)/clock_period)*clock_period+3n}
-.param tactive={tsleep+6u}
 .param tstop={tentry+30u}
 XDUT VIN 0 VOUT VREF IBIAS EA_EN PASS_EN PRESET THIN_EN annexrail
 
