@@ -1,8 +1,7 @@
 # First wake too soon after power-up
 
 The func bench let SLEEP fall 7 us after its 5 us supply ramp, while the retention clamp was still bringing the rail
-up from 0 V (0.2 to 0.5 V when SLEEP fell). From so low a rail the first wake overshot: with a peak measure added to
-the func bench of e08cca6, `signoff sim` read 1.308 V at tt, 1.335 V at ss_cold and 1.366 V at ff_hot (10 uA in
+up from 0 V. From so low a rail the first wake overshot: with a peak measure added to the func bench of e08cca6, `signoff sim` read 1.308 V at tt, 1.335 V at ss_cold and 1.366 V at ff_hot (10 uA in
 standby, extracted). The bench judged only the mean VOUT at 1 mA, so it passed. A standby entry soon after such a
 wake can also take the rail below 0.8 V, and no document said how long to wait.
 
