@@ -442,3 +442,9 @@ last column that the circuit work adds are marked as such; until then the case s
      - power-up timing missing
      - A stated wait, which func keeps.
      - powerup_wake_time, powerup_overshoot, powerup_inrush
+   * - H3
+     - The documents left out that a step from no load undershoots further, that a fast step of the standby
+       draw leaves the window, and that IBIAS must stay on in standby.
+     - conditions missing
+     - Stated in both documents.
+     - no row

@@ -97,7 +97,11 @@ ELECTRICAL = [
     ("Divider ratio FB/VOUT", "30 mismatch samples, mean -3 and +3 sigma", ["annexrail_div:div_ratio"], "min max"),
     ("Phase margin", "0.1 and 2 mA", ["phase_margin"], "min max"),
     ("Phase margin at light load", "0 and 20 uA", ["phase_margin_light"], "min max"),
-    ("Undershoot", "load step 0.1 to 2 mA in 1 us", ["undershoot"], "max"),
+    ("Undershoot", "load step 0.1 to 2 mA in 1 us. "
+     "The undershoot figure is for steps from 0.1 mA. "
+     "From no load the rail falls further, beyond 150 mV at the slow corner at 1.62 V and 85 C, "
+     "so the load should be at least 0.1 mA before it steps to 2 mA.",
+     ["undershoot"], "max"),
     ("Release peak", "2 mA to 0.1 mA or to 0 in 1 us", ["release_peak"], "min max"),
     ("Settling after a release", "back inside 1.176 to 1.224 V from the edge's end", ["release_settle"], "min max"),
     ("Output with no load", "30 mismatch samples, mean -3 and +3 sigma, lowest and highest over 2 us",

@@ -269,6 +269,9 @@ crossover. Three parts keep the loop stable and accurate there:
 - The gate ceiling stays on with PASS_EN, so that G can't run up to VIN after a wake-up overshoot, but in ACTIVE
   and DRAIN a wider level shift raises it by about 100 mV, clear of the level that no load needs.
 
+The undershoot figure is for steps from 0.1 mA. From no load the rail falls further, beyond 150 mV at the slow
+corner at 1.62 V and 85 C, so the load should be at least 0.1 mA before it steps to 2 mA.
+
 On a load release the amplifier has to lift G quickly while its bias is low. An overshoot detector in
 annexrail_pass compares FBO, the divider tap one unit below FB, with VREF, so it trips at 1.228 V, and turns on
 the amplifier's boost for some 3 us. The release bench drops the load from 2 mA to 0.1 mA or to nothing in 1 us

@@ -36,7 +36,7 @@ The regulator (cell annexrail):
 | VSS | ground | |
 | VOUT | output | the SRAM rail, 1.2 V active, 0.8 to 1.0 V in standby; no external capacitor |
 | VREF | input | 0.6 V reference, which only drives gates (the benches feed it through 1 kohm) |
-| IBIAS | input | 10 uA bias current into the pin |
+| IBIAS | input | 10 uA bias current into the pin, in every mode. The retention clamp's bias is mirrored from it, so it must stay on in standby, and the standby current rows don't include it. |
 | EA_EN, PASS_EN, PRESET, THIN_EN | input | controls from the sequencer, VIN levels |
 
 The sequencer (module annexrail_seq, clocked at 10 MHz):
@@ -104,7 +104,9 @@ With no standby load, the lowest VOUT after the entry is at least 0.963 V in eve
 
 ### Standby entry
 
-The clamp carries at most 20 uA, so the SRAM has to stop drawing before the pass device turns off.
+The clamp carries at most 20 uA, so the SRAM has to stop drawing before the pass device turns off. The retention
+level holds for a steady standby draw. The clamp's trim loop follows a change of that draw slowly, so a fast step
+of it takes the rail out of the window for a while.
 
 1. SLEEP rises. On the second rising clock edge the sequencer enters DRAIN and READY falls.
 2. The SRAM brings its draw down to the standby level within the drain, 10 cycles (1 us at 10 MHz).
@@ -136,7 +138,7 @@ commit 9c260c1, extracted).
 | Divider ratio FB/VOUT | 30 mismatch samples, mean -3 and +3 sigma | 0.49952 |  | 0.50095 |  | cell (div_ratio) |
 | Phase margin | 0.1 and 2 mA | 57.9 |  | 101 | deg | extracted (loop) |
 | Phase margin at light load | 0 and 20 uA | 45.7 |  | 60.1 | deg | extracted (loop) |
-| Undershoot | load step 0.1 to 2 mA in 1 us |  |  | 55.2 | mV | extracted (step) |
+| Undershoot | load step 0.1 to 2 mA in 1 us. The undershoot figure is for steps from 0.1 mA. From no load the rail falls further, beyond 150 mV at the slow corner at 1.62 V and 85 C, so the load should be at least 0.1 mA before it steps to 2 mA. |  |  | 55.2 | mV | extracted (step) |
 | Release peak | 2 mA to 0.1 mA or to 0 in 1 us | 1.2300 |  | 1.2353 | V | extracted (release) |
 | Settling after a release | back inside 1.176 to 1.224 V from the edge's end | 0 |  | 0.361 | us | extracted (release) |
 | Output with no load | 30 mismatch samples, mean -3 and +3 sigma, lowest and highest over 2 us | 1.1867 |  | 1.2147 | V | extracted (dc_noload) |
