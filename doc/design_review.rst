@@ -447,4 +447,4 @@ last column that the circuit work adds are marked as such; until then the case s
        draw leaves the window, and that IBIAS must stay on in standby.
      - conditions missing
      - Stated in both documents.
-     - no row
+     - not run
